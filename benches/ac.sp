@@ -1,0 +1,72 @@
+* ac -- KAKIA small-signal bandwidth at gain 10, full load
+*------------------------------------------------------------------------------
+* ac.sp  --  -3 dB bandwidth at gain 10, sampler connected
+*------------------------------------------------------------------------------
+.include ../cells/bias.sp
+.include ../cells/opamp.sp
+.include ../cells/trim_dac6.sp
+.include ../cells/trim_dac5.sp
+.include ../cells/ls_up.sp
+.include ../cells/gain_string.sp
+.include ../cells/diff_res.sp
+.include ../cells/kakia.sp
+.include rig.sp
+
+*------------------------------------------------------------------------------
+* Bridge
+*------------------------------------------------------------------------------
+VCM    CM    0     {vdd/2}
+VDP    BP    CM    dc 0 ac  0.5
+VDN    BN    CM    dc 0 ac -0.5
+RINP   BP    INP   1k
+RINN   BN    INN   1k
+RVREF  CM    VREF  1k
+
+*------------------------------------------------------------------------------
+* Gain 10, mid codes
+*------------------------------------------------------------------------------
+XG2    G2    dpin  end=0
+XG4    G4    dpin  end=0
+XG7    G7    dpin  end=0
+XG10   G10   dpin  start=1  end=1
+XT15   T1_5  dpin  start=1  end=1
+XT14   T1_4  dpin  end=0
+XT13   T1_3  dpin  end=0
+XT12   T1_2  dpin  end=0
+XT11   T1_1  dpin  end=0
+XT10   T1_0  dpin  end=0
+XT34   T3_4  dpin  start=1  end=1
+XT33   T3_3  dpin  end=0
+XT32   T3_2  dpin  end=0
+XT31   T3_1  dpin  end=0
+XT30   T3_0  dpin  end=0
+
+XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
++      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
++      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
+
+*------------------------------------------------------------------------------
+* Load
+*------------------------------------------------------------------------------
+* 10 pF plus the 2 pF sampling capacitor, its switch held closed
+XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
+XCS    SMP   0     cap_cmim  w=36.5u  l=36.5u
+XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
+XSP    OUT   0     SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
+RCK    AVDD  CK    100
+
+.control
+set num_threads=1
+save v(out) v(inp) v(inn) v(xdut.g10h)
+op
+let g10_state = v(xdut.g10h)
+echo "g10_level_v = $&g10_state"
+ac dec 40 10 1meg
+let gain = vdb(out)-vdb(inp,inn)
+meas ac gain_db find gain at=10
+let corner = gain_db - 3
+meas ac bw when gain=corner fall=1
+let bw_khz = bw/1000
+echo "bw_khz = $&bw_khz"
+.endc
+.end

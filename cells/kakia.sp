@@ -1,0 +1,75 @@
+*------------------------------------------------------------------------------
+* kakia.sp  --  KAKIA instrumentation amplifier macro, top level
+*------------------------------------------------------------------------------
+.subckt kakia AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
+
+*------------------------------------------------------------------------------
+* Bias
+*------------------------------------------------------------------------------
+XBIAS  AVDD  AVSS  IBIAS VBP   bias
+
+*------------------------------------------------------------------------------
+* Input stage
+*------------------------------------------------------------------------------
+* A1 takes INN, A2 takes INP; each feedback node FB is a Kelvin tap of the
+* string, so OUT - VREF = G (INP - INN).
+XA1    AVDD  AVSS  VBP   INN   FB1   A1OUT TR1A  TR1B  opamp
+XA2    AVDD  AVSS  VBP   INP   FB2   A2OUT TR2A  TR2B  opamp
+XSTR   A1OUT A2OUT FB1   FB2   G2H   G4H   G7H   G10H  G2L   G4L   G7L   G10L
++      AVDD  AVSS  gain_string
+
+*------------------------------------------------------------------------------
+* Difference amplifier
+*------------------------------------------------------------------------------
+XA3    AVDD  AVSS  VBP   INP3  INN3  OUT   TR3A  TR3B  opamp
+XDIF   A1OUT A2OUT INN3  INP3  OUT   VREF  AVSS  diff_res
+
+*------------------------------------------------------------------------------
+* Offset trim
+*------------------------------------------------------------------------------
+* A2 is left untrimmed: A1's DAC nulls the difference of the two input
+* offsets, and A3's DAC its own.
+XD1    AVDD  AVSS  VBP   TR1A  TR1B
++      T1H5  T1H4  T1H3  T1H2  T1H1  T1H0  T1L5  T1L4  T1L3  T1L2  T1L1  T1L0
++      trim_dac6
+XD3    AVDD  AVSS  VBP   TR3A  TR3B
++      T3H4  T3H3  T3H2  T3H1  T3H0  T3L4  T3L3  T3L2  T3L1  T3L0
++      trim_dac5
+
+*------------------------------------------------------------------------------
+* Level shifters
+*------------------------------------------------------------------------------
+XLG2    DVDD  AVDD  AVSS  G2    G2H   G2L   ls_up
+XLG4    DVDD  AVDD  AVSS  G4    G4H   G4L   ls_up
+XLG7    DVDD  AVDD  AVSS  G7    G7H   G7L   ls_up
+XLG10   DVDD  AVDD  AVSS  G10   G10H  G10L  ls_up
+XLT1_5 DVDD  AVDD  AVSS  T1_5  T1H5  T1L5  ls_up
+XLT1_4 DVDD  AVDD  AVSS  T1_4  T1H4  T1L4  ls_up
+XLT1_3 DVDD  AVDD  AVSS  T1_3  T1H3  T1L3  ls_up
+XLT1_2 DVDD  AVDD  AVSS  T1_2  T1H2  T1L2  ls_up
+XLT1_1 DVDD  AVDD  AVSS  T1_1  T1H1  T1L1  ls_up
+XLT1_0 DVDD  AVDD  AVSS  T1_0  T1H0  T1L0  ls_up
+XLT3_4 DVDD  AVDD  AVSS  T3_4  T3H4  T3L4  ls_up
+XLT3_3 DVDD  AVDD  AVSS  T3_3  T3H3  T3L3  ls_up
+XLT3_2 DVDD  AVDD  AVSS  T3_2  T3H2  T3L2  ls_up
+XLT3_1 DVDD  AVDD  AVSS  T3_1  T3H1  T3L1  ls_up
+XLT3_0 DVDD  AVDD  AVSS  T3_0  T3H0  T3L0  ls_up
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+* Metal2 at about 0.15 fF/um with fringe, lengths from a floorplan with the
+* string and R2/R3 between A1 and A2 and A3 beside the output pin.
+XW01   A1OUT AVSS  cparasitic  c=45f
+XW02   A2OUT AVSS  cparasitic  c=45f
+XW03   FB1   AVSS  cparasitic  c=20f
+XW04   FB2   AVSS  cparasitic  c=20f
+XW05   INN3  AVSS  cparasitic  c=15f
+XW06   INP3  AVSS  cparasitic  c=15f
+XW07   OUT   AVSS  cparasitic  c=30f
+XW08   VBP   AVSS  cparasitic  c=60f
+XW09   TR1A  AVSS  cparasitic  c=10f
+XW10   TR1B  AVSS  cparasitic  c=10f
+XW11   TR3A  AVSS  cparasitic  c=10f
+XW12   TR3B  AVSS  cparasitic  c=10f
+.ends kakia
