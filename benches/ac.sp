@@ -57,9 +57,9 @@ RCK    AVDD  CK    100
 
 .control
 set num_threads=1
-save v(out) v(inp) v(inn) v(xdut.g10h)
+save v(out) v(inp) v(inn) v(xdut.xcore.g10h)
 op
-let g10_state = v(xdut.g10h)
+let g10_state = v(xdut.xcore.g10h)
 echo "g10_level_v = $&g10_state"
 ac dec 40 10 1meg
 let gain = vdb(out)-vdb(inp,inn)

@@ -108,13 +108,13 @@ let g4_error_pct  = 100*((sp4-sm4)/(dp4-dm4)/4 - 1)
 let g7_error_pct  = 100*((sp7-sm7)/(dp7-dm7)/7 - 1)
 let g10_error_pct = 100*((sp10-sm10)/(dp10-dm10)/10 - 1)
 let worst = g2_error_pct
-if abs(g4_error_pct) > abs(worst)
+if abs(g4_error_pct) gt abs(worst)
   let worst = g4_error_pct
 end
-if abs(g7_error_pct) > abs(worst)
+if abs(g7_error_pct) gt abs(worst)
   let worst = g7_error_pct
 end
-if abs(g10_error_pct) > abs(worst)
+if abs(g10_error_pct) gt abs(worst)
   let worst = g10_error_pct
 end
 echo "g2_error_pct = $&g2_error_pct"

@@ -59,7 +59,7 @@ RCK    AVDD  CK    100
 .control
 set num_threads=1
 op
-let g10_state = v(xdut.g10h)
+let g10_state = v(xdut.xcore.g10h)
 echo "g10_level_v = $&g10_state"
 
 * one frequency point, 1 kHz, with every device's share kept
@@ -70,9 +70,9 @@ echo "vn_1k_nv = $&vn_1k_nv"
 
 * shares at the output of one R2 unit and one string unit: the rhigh
 * resistors must make noise in this run
-let r2_unit_nv = onoise_n.xdut.xdif.xr2a1.nr1*1e9
-let string_unit_nv = onoise_n.xdut.xstr.xr140.nr1*1e9
-let pair_a1_nv = onoise_n.xdut.xa1.xm1a.nsg13_hv_pmos*1e9
+let r2_unit_nv = onoise_n.xdut.xcore.xdif.xr2a1.nr1*1e9
+let string_unit_nv = onoise_n.xdut.xcore.xstr.xr140.nr1*1e9
+let pair_a1_nv = onoise_n.xdut.xcore.xa1.xm1a.nsg13_hv_pmos*1e9
 echo "r2_unit_out_nv = $&r2_unit_nv"
 echo "string_unit_out_nv = $&string_unit_nv"
 echo "a1_pair_device_out_nv = $&pair_a1_nv"

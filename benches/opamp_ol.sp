@@ -45,7 +45,9 @@ let asnk  = db(v(xsnk.out)/(v(xsnk.inp)-v(xsnk.inn)))
 meas ac a0_rest_db find arest at=0.1
 meas ac a0_source_db find asrc at=0.1
 meas ac a0_sink_db find asnk at=0.1
-meas ac ugf_khz when arest=0 fall=1
+meas ac ugf when arest=0 fall=1
+let ugf_khz = ugf/1000
+echo "ugf_khz = $&ugf_khz"
 let a0_worst = min(a0_source_db, a0_sink_db)
 echo "a0_worst_db = $&a0_worst"
 .endc

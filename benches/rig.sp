@@ -5,10 +5,10 @@
 *------------------------------------------------------------------------------
 * Supplies
 *------------------------------------------------------------------------------
-VAVDD  VAVDD 0     {vdd}
-RAVDD  VAVDD AVDD  1
-VDVDD  VDVDD 0     {dvdd}
-RDVDD  VDVDD DVDD  10
+* Stiff sources: with 1 Ohm and 10 Ohm in series the operating point of
+* some mismatch samples failed to converge.
+VAVDD  AVDD  0     {vdd}
+VDVDD  DVDD  0     {dvdd}
 
 *------------------------------------------------------------------------------
 * Bias current

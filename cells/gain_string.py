@@ -46,11 +46,12 @@ def main():
             lines.append(f"XP{name}_{suffix:<2s} {side}  {name + 'B':<4s} {tap:<5s} AVDD  sg13_hv_pmos  w=1u  l=0.5u")
 
     lines += ["", "*" + "-" * 78, "* Common-mode bypass", "*" + "-" * 78,
-              "* Equal 0.6 pF from each output to its feedback node bypass the tap's",
-              "* Thevenin resistance, which with about 2 pF on FB would cost the",
-              "* common-mode loop 20 degrees of margin."]
-    lines.append("XCA1   A1OUT  FB1                 cap_cmim  w=20u  l=20u")
-    lines.append("XCA2   A2OUT  FB2                 cap_cmim  w=20u  l=20u")
+              "* Equal 1.0 pF from each output to its feedback node bypass the tap's",
+              "* Thevenin resistance and the pair's gate capacitance; with 0.6 pF the",
+              "* common-mode loop kept 45 degrees at tt. More costs bandwidth at gain 10",
+              "* through R1 (1.5 pF: 21.7 kHz at slow_cold)."]
+    lines.append("XCA1   A1OUT  FB1                 cap_cmim  w=25.8u  l=25.8u")
+    lines.append("XCA2   A2OUT  FB2                 cap_cmim  w=25.8u  l=25.8u")
     lines.append(".ends gain_string")
     print("\n".join(lines))
 

@@ -2,6 +2,21 @@
 * kakia.sp  --  KAKIA instrumentation amplifier macro, top level
 *------------------------------------------------------------------------------
 .subckt kakia AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
+XCORE  AVDD  AVSS  DVDD  INP   INN   VREF  OUT   IBIAS
++      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
++      T3_4  T3_3  T3_2  T3_1  T3_0
++      A1OUT A1OUT A2OUT A2OUT OUT   kakia_core
+.ends kakia
+
+*------------------------------------------------------------------------------
+* Core
+*------------------------------------------------------------------------------
+* Each op-amp's output (O1, O2, O3) is a port of its own beside the net it
+* drives, so that the stability testbench can open all three loops; kakia
+* joins them.
+.subckt kakia_core AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10
++      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
++      O1 A1OUT O2 A2OUT O3
 
 *------------------------------------------------------------------------------
 * Bias
@@ -13,23 +28,24 @@ XBIAS  AVDD  AVSS  IBIAS VBP   bias
 *------------------------------------------------------------------------------
 * A1 takes INN, A2 takes INP; each feedback node FB is a Kelvin tap of the
 * string, so OUT - VREF = G (INP - INN).
-XA1    AVDD  AVSS  VBP   INN   FB1   A1OUT TR1A  TR1B  opamp
-XA2    AVDD  AVSS  VBP   INP   FB2   A2OUT TR2A  TR2B  opamp
+XA1    AVDD  AVSS  VBP   INN   FB1   O1    TR1A  TR1B  opamp
+XA2    AVDD  AVSS  VBP   INP   FB2   O2    TR2A  TR2B  opamp
 XSTR   A1OUT A2OUT FB1   FB2   G2H   G4H   G7H   G10H  G2L   G4L   G7L   G10L
 +      AVDD  AVSS  gain_string
 
 *------------------------------------------------------------------------------
 * Difference amplifier
 *------------------------------------------------------------------------------
-XA3    AVDD  AVSS  VBP   INP3  INN3  OUT   TR3A  TR3B  opamp
+XA3    AVDD  AVSS  VBP   INP3  INN3  O3    TR3A  TR3B  opamp
 XDIF   A1OUT A2OUT INN3  INP3  OUT   VREF  AVSS  diff_res
 
 *------------------------------------------------------------------------------
 * Offset trim
 *------------------------------------------------------------------------------
 * A2 is left untrimmed: A1's DAC nulls the difference of the two input
-* offsets, and A3's DAC its own.
-XD1    AVDD  AVSS  VBP   TR1A  TR1B
+* offsets, and A3's DAC its own. A1's output reaches OUT inverted through
+* R2a, so its DAC's outputs are crossed: a higher code lowers OUT on both.
+XD1    AVDD  AVSS  VBP   TR1B  TR1A
 +      T1H5  T1H4  T1H3  T1H2  T1H1  T1H0  T1L5  T1L4  T1L3  T1L2  T1L1  T1L0
 +      trim_dac6
 XD3    AVDD  AVSS  VBP   TR3A  TR3B
@@ -72,4 +88,4 @@ XW09   TR1A  AVSS  cparasitic  c=10f
 XW10   TR1B  AVSS  cparasitic  c=10f
 XW11   TR3A  AVSS  cparasitic  c=10f
 XW12   TR3B  AVSS  cparasitic  c=10f
-.ends kakia
+.ends kakia_core

@@ -12,29 +12,31 @@ XMT    TAIL  VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u
 *------------------------------------------------------------------------------
 * Input pair
 *------------------------------------------------------------------------------
-* Self-cascoded pMOS: the long source-side device sets gm and matching
-* (250 um2, 4.5 mV*um / sqrt(250) = 0.28 mV), the wide drain-side device
-* holds its drain still and lifts the first stage's gain about 3x with no
-* cascode bias line.
+* Self-cascoded pMOS in weak inversion, gm1 5.6 uA/V. The long source-side
+* device sets gm and matching (250 um2, 0.28 mV); the wide drain-side device
+* holds its drain still and lifts the first stage's gain with no cascode
+* bias line. The wells sit on the tail: on AVDD the pair needed 0.93 V of Vsg
+* and the tail lost saturation at common mode 1.8 V, AVDD 3.0 V.
 XM1A   SA    INN   TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
-XM1B   TRA   INN   SA    TAIL  sg13_hv_pmos  w=100u l=1u
+XM1B   TRA   INN   SA    TAIL  sg13_hv_pmos  w=100u l=2u
 XM2A   SB    INP   TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
-XM2B   TRB   INP   SB    TAIL  sg13_hv_pmos  w=100u l=1u
+XM2B   TRB   INP   SB    TAIL  sg13_hv_pmos  w=100u l=2u
 
 *------------------------------------------------------------------------------
 * Mirror load
 *------------------------------------------------------------------------------
-* Strong inversion (gm/Id 6.4) so that its mismatch and noise count a quarter
-* of the pair's; 30 um of length as three 10 um devices in series, with a wide
-* short device on top as self-cascode (output conductance 0.23 nS).
-XM3T   TRA   TRA   LA2   AVSS  sg13_hv_nmos  w=16u  l=2u
-XM3C   LA2   TRA   LA1   AVSS  sg13_hv_nmos  w=2u   l=10u
-XM3B   LA1   TRA   LA0   AVSS  sg13_hv_nmos  w=2u   l=10u
-XM3A   LA0   TRA   AVSS  AVSS  sg13_hv_nmos  w=2u   l=10u
-XM4T   TRB   TRA   LB2   AVSS  sg13_hv_nmos  w=16u  l=2u
-XM4C   LB2   TRA   LB1   AVSS  sg13_hv_nmos  w=2u   l=10u
-XM4B   LB1   TRA   LB0   AVSS  sg13_hv_nmos  w=2u   l=10u
-XM4A   LB0   TRA   AVSS  AVSS  sg13_hv_nmos  w=2u   l=10u
+* Strong inversion (gm/Id about 7) so that its mismatch and noise count a
+* third of the pair's: 30 um of length as three 10 um devices in series, with
+* a wide device on top as self-cascode. 4 um width keeps the load saturated
+* when TRB sits at only 0.39 V (fast_hot, stage two at the swing end).
+XM3T   TRA   TRA   LA2   AVSS  sg13_hv_nmos  w=32u  l=4u
+XM3C   LA2   TRA   LA1   AVSS  sg13_hv_nmos  w=4u   l=10u
+XM3B   LA1   TRA   LA0   AVSS  sg13_hv_nmos  w=4u   l=10u
+XM3A   LA0   TRA   AVSS  AVSS  sg13_hv_nmos  w=4u   l=10u
+XM4T   TRB   TRA   LB2   AVSS  sg13_hv_nmos  w=32u  l=4u
+XM4C   LB2   TRA   LB1   AVSS  sg13_hv_nmos  w=4u   l=10u
+XM4B   LB1   TRA   LB0   AVSS  sg13_hv_nmos  w=4u   l=10u
+XM4A   LB0   TRA   AVSS  AVSS  sg13_hv_nmos  w=4u   l=10u
 
 *------------------------------------------------------------------------------
 * Second stage
@@ -49,8 +51,10 @@ XM7    OUT   VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u  m=4
 * Compensation
 *------------------------------------------------------------------------------
 * Cc 2.5 pF: GBW = gm1 / (2 pi Cc) = 5.6 uA/V / 15.7 pF = 360 kHz at tt.
-* Rz 62 kOhm is 1/gm2 at the swing end, where stage two keeps only a third
-* of its current; at rest it puts a left-half-plane zero near 1.5 MHz.
+* Rz 400 kOhm (bcs and 85 C: 260 kOhm) stays far above 1/gm2 even at the
+* swing end, where stage two keeps a third of its current and 1/gm2 reaches
+* 60 kOhm, so the zero stays in the left half plane near 170 kHz and lifts
+* A3's margin into 12 pF; 1/gm2 at rest (21 kOhm) lost 14 degrees there.
 XCC    TRB   CZ                cap_cmim      w=41u  l=41u
-XRZ    OUT   CZ    AVSS        rhigh         w=0.5u l=19u
+XRZ    OUT   CZ    AVSS        rhigh         w=0.5u l=123u
 .ends opamp

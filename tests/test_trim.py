@@ -2,6 +2,7 @@
 # test_trim.py  --  trim procedure, its instruments and benches
 #------------------------------------------------------------------------------
 import csv
+import math
 import re
 from pathlib import Path
 
@@ -126,8 +127,8 @@ class Replaced:
     def __init__(self, part, index, value):
         self.part, self.index, self.value = part, index, value
 
-    def reading(self, gain, c1, c3):
-        r = self.part.reading(gain, c1, c3)
+    def reading(self, gain, c1, c3, common=None, differential=0.0):
+        r = self.part.reading(gain, c1, c3, common, differential)
         if len(self.part.log) != self.index:
             return r
         if isinstance(self.value, Exception):
@@ -228,6 +229,58 @@ def test_drift_bench_trims_at_27_and_keeps_worst(shifts, end):
     assert figures == [("offset_worst_uv", pytest.approx(offsets[end] * 1e6))]
 
 
+#------------------------------------------------------------------------------
+# CMRR and gain error on trimmed codes
+#------------------------------------------------------------------------------
+def test_cmrr_hand_worked():
+    # 1 V of common mode moving the output 5 mV at gain 10: 20 log10(10 / 0.005) = 66.02 dB
+    assert bench.cmrr_db(10, 1.0, 5e-3) == pytest.approx(66.0206, abs=1e-4)
+    assert bench.cmrr_db(10, 1.0, -5e-3) == pytest.approx(66.0206, abs=1e-4)
+    assert bench.cmrr_db(10, 1.0, 10e-3) == pytest.approx(60.0, abs=1e-4)
+    with pytest.raises(TrimError):
+        bench.cmrr_db(10, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("cm_gain", [5e-3, -5e-3, 2e-4])
+def test_cmrr_bench_on_trimmed_codes(cm_gain):
+    part = FakeInstrument(1.2e-3, -0.5e-3, cm_gain=cm_gain)
+    figures, _ = bench.cmrr(part)
+    expected = 20 * math.log10(10 / abs(cm_gain))
+    assert dict(figures) == {"cmrr_db": pytest.approx(expected), "cmrr_mid_db": pytest.approx(expected)}
+
+    # the first CMRR readings sit on the codes the procedure set, then on mid codes
+    trimmed = part.log[4][1:3]
+    assert [entry[1:3] for entry in part.log[5:7]] == [trimmed, trimmed]
+    assert [entry[1:3] for entry in part.log[7:9]] == [(32, 16), (32, 16)]
+
+
+def test_gain_error_hand_worked():
+    # outputs +1.004 V and -0.996 V for +-0.1 V at gain 10: 2.000 / 2 - 1 = 0 %
+    assert bench.gain_error_pct(10, 1.004, -0.996, 0.2) == pytest.approx(0.0, abs=1e-9)
+    # 1.99 V of swing for 2 V expected: -0.5 %
+    assert bench.gain_error_pct(10, 0.995, -0.995, 0.2) == pytest.approx(-0.5)
+    # outputs swapped: the sign of the gain flips, which is -200 %
+    assert bench.gain_error_pct(10, -1.0, 1.0, 0.2) == pytest.approx(-200.0)
+
+
+@pytest.mark.parametrize("error", [0.004, -0.003])
+def test_gain_error_bench_on_trimmed_codes(error):
+    part = FakeInstrument(-0.8e-3, 0.3e-3, gain_error=error, cm_gain=1e-3)
+    figures, _ = bench.gain_error(part)
+    names = [name for name, _ in figures]
+    assert names == ["gain_error_pct", "gain_error_cm_low_pct", "gain_error_cm_high_pct"]
+    for _, value in figures:
+        assert value == pytest.approx(100 * error)
+    trimmed = part.log[4][1:3]
+    assert all(entry[1:3] == trimmed for entry in part.log[5:])
+
+
+def test_gain_error_bench_fails_on_a_missing_reading():
+    part = FakeInstrument(1e-3, 0.0)
+    with pytest.raises(TrimError, match="gain_error_pct reading"):
+        bench.gain_error(Replaced(part, 6, None))
+
+
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
 
 
@@ -272,7 +325,7 @@ XDUT = ("XDUT AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 
 
 
 def pin_levels(deck):
-    return dict(re.findall(r"(?m)^V(\w+)\s+\S+ 0 PWL\(0 0 1e-06 0 2e-06 (\S+)\)$", deck))
+    return dict(re.findall(r"(?m)^X(\w+)\s+\S+ dpin start=(\d) end=\2$", deck))
 
 
 def test_deck_includes_and_instance(tmp_path):
@@ -280,7 +333,7 @@ def test_deck_includes_and_instance(tmp_path):
     deck = instrument.deck(10, 37, 5).splitlines()
     includes = [line for line in deck if line.startswith(".include")]
     assert includes == ['.include "/signoff/header.spice"', '.include "/signoff/cells.spice"',
-                        f'.include "{Path.cwd() / "cells/kakia.sp"}"']
+                        f'.include "{Path.cwd() / "cells/kakia.sp"}"', f'.include "{Path.cwd() / "benches/rig.sp"}"']
     assert XDUT in deck
     assert not any(line.startswith(".temp") for line in deck)
     assert "set num_threads=1" in deck
@@ -289,9 +342,13 @@ def test_deck_includes_and_instance(tmp_path):
 def test_deck_pin_levels(tmp_path):
     # c1 37 = 100101, c3 5 = 00101, gain 10
     deck = NgspiceInstrument("h", "n", tmp_path).deck(10, 37, 5)
-    high = {pin for pin, level in pin_levels(deck).items() if level == "{dvdd}"}
+    high = {pin for pin, level in pin_levels(deck).items() if level == "1"}
     assert len(pin_levels(deck)) == 15
     assert high == {"G10", "T1_5", "T1_2", "T1_0", "T3_2", "T3_0"}
+    # each latch is checked against its own pin's level
+    assert "(v(xdut.xcore.T1H5) lt avdd_v - 0.3)" in deck
+    assert "(v(xdut.xcore.T1H4) gt 0.3)" in deck
+    assert "(v(xdut.xcore.G10H) lt avdd_v - 0.3)" in deck
     with pytest.raises(ValueError):
         NgspiceInstrument("h", "n", tmp_path).deck(10, 64, 5)
 
@@ -302,7 +359,7 @@ def test_deck_temperature_follows_header(tmp_path):
 
 
 def test_read_figure():
-    assert read_figure("r_v                 =  -2.840000e-03 from=  3.5e-04 to=  4.0e-04\n", "r_v") == -2.84e-3
+    assert read_figure("r_v = -0.00284\n", "r_v") == -2.84e-3
     with pytest.raises(InstrumentError, match="no 'r_v = number'"):
         read_figure("avdd_v = 3.3\n", "r_v")
     with pytest.raises(InstrumentError, match="not a number"):
@@ -312,8 +369,9 @@ def test_read_figure():
 
 
 @pytest.mark.parametrize("log, message", [("missing", "no 'r_v = number'"), ("garbled", "not a number"),
-                                          ("railed", "railed"), ("railed_high", "railed"), ("short", "ended early"),
-                                          ("error", "Timestep too small")])
+                                          ("railed", "railed"), ("railed_high", "railed"),
+                                          ("fallback", "transient fallback"), ("latch", "2 level shifter"),
+                                          ("error", "could not be simulated")])
 def test_interpret_refuses_bad_logs(log, message):
     with pytest.raises(InstrumentError, match=message):
         interpret((CASES / f"trim_log_{log}.txt").read_text())

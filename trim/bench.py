@@ -2,6 +2,7 @@
 # bench.py  --  offset and drift benches on the transistors
 #------------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 
@@ -11,6 +12,8 @@ from trim.procedure import InstrumentError, TrimError
 
 TRIM_TEMPERATURE   = 27        # C
 DRIFT_TEMPERATURES = (-40, 85) # C
+COMMON_MODES       = (0.8, 1.8) # V, the bridge's range
+SWING              = 1.0       # V, output either side of VREF
 CONDITIONS         = ("CORNER", "VDD", "DVDD", "TEMP", "SEED")
 
 
@@ -49,12 +52,63 @@ def drift(instrument):
     return [("offset_worst_uv", worst_offset(offsets) * 1e6)], comments
 
 
+def _measure(instrument, label, gain, c1, c3, common=None, differential=0.0):
+    try:
+        value = instrument.reading(gain, c1, c3, common, differential)
+    except InstrumentError as error:
+        raise TrimError(f"{label}: {error}") from error
+    return procedure.check_reading(value, label)
+
+
+def cmrr_db(gain, common_step, output_step):
+    """DC CMRR referred to the input, from an output step for a common-mode step."""
+    if output_step == 0:
+        raise TrimError("the output did not move with the common mode, so CMRR is not measured")
+    return 20 * math.log10(gain * abs(common_step) / abs(output_step))
+
+
+def gain_error_pct(gain, high, low, differential):
+    """End-point gain error for outputs high and low at inputs +-differential/2."""
+    return 100 * ((high - low) / (gain * differential) - 1)
+
+
+def cmrr(instrument):
+    """(figures, comments): CMRR at gain 10 over the bridge's range, at trimmed and at mid codes."""
+    result = procedure.run(instrument)
+    comments = procedure.describe(result)
+    gain, low, high = procedure.TRIM_GAIN, *COMMON_MODES
+    figures = []
+    for name, c1, c3 in (("cmrr_db", result.c1, result.c3),
+                         ("cmrr_mid_db", procedure.C1_MID, procedure.C3_MID)):
+        r = [_measure(instrument, f"{name} reading at common mode {common} V", gain, c1, c3, common)
+             for common in (low, high)]
+        figures.append((name, cmrr_db(gain, high - low, r[1] - r[0])))
+        comments.append(f"c1 {c1} c3 {c3}: output {r[0] * 1e3:+.4f} mV at {low} V, {r[1] * 1e3:+.4f} mV at {high} V")
+    return figures, comments
+
+
+def gain_error(instrument):
+    """(figures, comments): gain-10 error over VREF +-1 V on trimmed codes, at mid and extreme common mode."""
+    result = procedure.run(instrument)
+    comments = procedure.describe(result)
+    gain = procedure.TRIM_GAIN
+    differential = 2 * SWING / gain
+    figures = []
+    for name, common in (("gain_error_pct", None), ("gain_error_cm_low_pct", COMMON_MODES[0]),
+                         ("gain_error_cm_high_pct", COMMON_MODES[1])):
+        high, low = (_measure(instrument, f"{name} reading at {sign * SWING:+g} V", gain, result.c1, result.c3,
+                              common, sign * differential / 2) for sign in (1, -1))
+        figures.append((name, gain_error_pct(gain, high, low, differential)))
+        comments.append(f"common mode {common or 'centre'}: outputs {high:+.5f} V and {low:+.5f} V")
+    return figures, comments
+
+
 #------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim.bench")
-    parser.add_argument("bench", choices=("offset", "drift"))
+    parser.add_argument("bench", choices=("offset", "drift", "cmrr", "gainerr"))
     arguments = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
@@ -64,7 +118,7 @@ def main(argv=None):
     instrument = NgspiceInstrument(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
     print("# " + "  ".join(f"{name.lower()} {os.environ.get('SIGNOFF_' + name, '-')}" for name in CONDITIONS))
 
-    bench = {"offset": offset, "drift": drift}[arguments.bench]
+    bench = {"offset": offset, "drift": drift, "cmrr": cmrr, "gainerr": gain_error}[arguments.bench]
     try:
         figures, comments = bench(instrument)
     except TrimError as error:
