@@ -1,0 +1,114 @@
+KAKIA design review
+===================
+
+1. Scope
+--------
+
+The plan of KAKIA was reviewed before any circuit was drawn, and its findings DR1 to DR11 were folded into
+the plan. A second reading of the plan and the specification added DR12 and DR13. The table below keeps
+each finding with its failing case, its severity, the fix that went into the design (or the reason for
+none) and the test or run that would fail if it came back. Figures come from ``signoff run
+signoff/kakia.toml`` of 2026-12-25 on the schematic with estimated wire loads, unless a row says otherwise.
+
+2. Findings
+-----------
+
+The findings are listed by number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In common mode A1 and A2 run at unity feedback through the tap's Thevenin resistance and about
+       2 pF on FB; the pair rings on a common-mode step.
+     - high
+     - Equal cap_cmim from A1OUT to FB1 and A2OUT to FB2, sized on the stability bench at 1.0 pF
+       (0.6 pF gave 45 to 51 degrees at tt), with a 400 kOhm nulling resistor. Worst common-mode
+       margin 65 degrees (fast_hot).
+     - pm bench, rows phase_margin_a1 and phase_margin_a2
+   * - DR2
+     - A bench that opens one op-amp while the other stays closed measures only the differential half
+       circuit.
+     - high
+     - The pm bench opens A1 and A2 together by double injection (Middlebrook), in common and in
+       differential mode, at every gain; A3 alone with the sampling capacitor connected and open.
+     - benches/pm.sp
+   * - DR3
+     - With the difference offset under half an A1 step the step measurement is 0/0, and A3's unknown
+       step pollutes A1's.
+     - high
+     - Fixed sequence: A1's step is measured over a fixed move of 8 codes toward mid-range, and the last
+       A1 correction nulls the whole gain-10 reading, A3's residual included.
+     - tests/test_trim.py (small offset, steps 25% and 20% off nominal); row offset_trimmed, worst
+       -93 uV over 30 samples
+   * - DR4
+     - With 1 MOhm difference resistors A1 and A2 run out of class-A drive at fast_hot and the gain
+       error reaches 0.5 to 0.9%.
+     - high
+     - R2 = R3 = 2 MOhm as eight equal rhigh units each.
+     - rows gain_error_cm_low and gain_error_cm_high (bridge at 0.8 and 1.8 V, trimmed codes), worst
+       -0.288% at fast_hot
+   * - DR5
+     - A1's step grows with temperature, so half a step plus DNL plus A3's residual exceeds 200 uV at
+       85 C.
+     - high
+     - DAC units in deep weak inversion, 200 um2 each (0.84% sigma), and the last A1 correction nulls
+       A3's residual. A1's step at fast_hot is 217 to 228 uV.
+     - row dac_dnl (worst 0.22 step, slow_cold); row offset_trimmed at fast_hot
+   * - DR6
+     - The trim span shrinks to about 3.9 mV at -40 C against a 1.27 mV sigma of the offset difference.
+     - medium
+     - Pair of 250 um2 source-side devices and strong-inversion loads, sigma(vOS) about 0.5 mV an op-amp.
+       A1's step measured at slow_cold is 126 to 137 uV, a span of about 4.1 mV.
+     - row offset_trimmed at slow_cold; offset_untrimmed printed (widest sample 2.9 mV)
+   * - DR7
+     - A3's step at the INA input was stated as half its value.
+     - low
+     - One function, step_at_input, gives every step at the input: A1 s1, A3 (1 + R3/R2) s3 / G.
+     - tests/test_trim.py, the hand-worked step (312.5 uV at gain 10 is 62.5 uV)
+   * - DR8
+     - A strong-inversion second stage leaves A3 about 40 degrees into 12 pF.
+     - high
+     - Second stage in weak inversion (gm2 48 uA/V at 2 uA), matched 0.5 pF across R3a and R3b, nulling
+       resistor 400 kOhm. A3 keeps 61 degrees at fast_hot.
+     - pm bench, row phase_margin_a3
+   * - DR9
+     - 90 dB of open-loop gain leaves too little loop gain at the swing ends.
+     - medium
+     - Self-cascoded pair and load. 112 dB at tt and 116 dB at slow_cold at the worse swing end, but
+       95.8 dB at fast_hot; open after three attempts (doc/failures.md, item 10).
+     - opamp_ol bench, row opamp_gain (pending)
+   * - DR10
+     - The pMOS pair, its tail and mirror might leave saturation at common mode 1.8 V on AVDD 3.0 V,
+       slow and cold.
+     - checked by run
+     - The pair's wells are tied to its tail; the tail keeps 0.44 V there.
+     - row cmrr at slow_cold on trimmed codes; row gain_error_cm_high at slow_cold
+   * - DR11
+     - An hv level shifter driven from DVDD 1.08 V might not flip at ss and -40 C; its state must come
+       from a transient.
+     - checked by run
+     - Pull-downs of W/L 4.4 against latch pMOS of W/L 0.03. A run of the ls bench outside CI at ss,
+       -40 C and AVDD 3.6 V flipped down to DVDD 0.72 V.
+     - row level_shifter; func bench at slow_cold switches the gain pins in a transient; every trim
+       reading checks all fifteen latch outputs
+   * - DR12
+     - CMRR taken at mid codes hides the error that trimming adds: the DAC current stays fixed while gm1
+       falls with the tail at common mode 1.8 V.
+     - medium
+     - The cmrr and gainerr benches run the trim procedure first for each corner and sample and measure
+       on the codes it sets. The mid-code figure is printed beside it (cmrr_mid_db).
+     - row cmrr, worst 73.2 dB (tt) over 30 samples
+   * - DR13
+     - Phase margin checked at rest only, while stage two loses most of its current at the swing end and
+       a nulling resistor near 1/gm2 then leaves a right-half-plane zero.
+     - high
+     - The pm bench sweeps OUT = VREF and VREF +- 1 V at every gain. The nulling resistor (400 kOhm)
+       stays above 1/gm2 at the swing end.
+     - pm bench; the worst case is A3 at VREF + 1 V, fast_hot

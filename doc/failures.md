@@ -40,3 +40,26 @@ The first trim instrument read each offset from a 400 us transient that began wi
 so the operating point failed and the reading had not settled (OUT still moving at 400 us). Fix: each
 reading is a DC operating point with every pin held, and the deck checks the fifteen level-shifter
 outputs against their pins; a wrong latch or a fallback operating point fails the reading.
+
+## 8. Common-mode loop of A1 and A2 under 55 degrees
+With the planned 0.6 pF from each output to its feedback node, the pm bench opened both input loops in
+common mode and read 45 to 51 degrees at tt over the four gains, against 75 to 90 in differential mode.
+The tap's Thevenin resistance and the pair's gate capacitance put a pole near the crossover. Fix: 1.0 pF
+each (1.5 pF gave more margin but cost bandwidth at slow_cold through R1) together with the larger
+nulling resistor of the next item; the worst common-mode figure is now 65 degrees (pm, fast_hot).
+
+## 9. A3 at 52 degrees at fast_hot
+A nulling resistor near 1/gm2 at rest (62 kOhm) left A3 52 degrees into 12 pF at fast_hot with OUT at
+VREF + 1 V, where stage two has lost current and rhigh is at its bcs value and 85 C. Fix: 400 kOhm, which
+stays far above 1/gm2 at the swing end; A3 keeps 61 degrees there (pm, fast_hot).
+
+## 10. Open-loop gain at the swing end, fast_hot (not mended)
+The op-amp must keep 100 dB into A1's real load at both ends of the swing. At fast_hot, sourcing about
+1 uA into the string and R2 leaves stage two 0.8 uA (gm2 20 uA/V into 0.6 MOhm, 22 dB), and the first
+stage gave 74 dB at 85 C. Three attempts, each read from opamp_ol at fast_hot:
+1. First cut (load 2 um wide, self-cascode tops 16 um / 2 um and 100 um / 1 um): 83.1 dB. TRB sat at
+   0.39 V and the load's top device left saturation.
+2. Load 4 um wide with a 32 um / 2 um top: 93.5 dB.
+3. Drain-side pair device 100 um / 2 um and load top 32 um / 4 um: 95.8 dB.
+The row stays open at 95.8 dB. A cascoded first stage (about 20 dB more) or more stage-two current is
+the fix; either changes the plan's current budget or structure.
