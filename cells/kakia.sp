@@ -75,17 +75,17 @@ XLT3_0 DVDD  AVDD  AVSS  T3_0  T3H0  T3L0  ls_up
 * Estimated wire loads
 *------------------------------------------------------------------------------
 * Metal2 at about 0.15 fF/um with fringe, lengths from a floorplan with the
-* string and R2/R3 between A1 and A2 and A3 beside the output pin.
-XW01   A1OUT AVSS  cparasitic  c=45f
-XW02   A2OUT AVSS  cparasitic  c=45f
-XW03   FB1   AVSS  cparasitic  c=20f
-XW04   FB2   AVSS  cparasitic  c=20f
-XW05   INN3  AVSS  cparasitic  c=15f
-XW06   INP3  AVSS  cparasitic  c=15f
-XW07   OUT   AVSS  cparasitic  c=30f
-XW08   VBP   AVSS  cparasitic  c=60f
-XW09   TR1A  AVSS  cparasitic  c=10f
-XW10   TR1B  AVSS  cparasitic  c=10f
-XW11   TR3A  AVSS  cparasitic  c=10f
-XW12   TR3B  AVSS  cparasitic  c=10f
+* string and R2/R3 between A1 and A2, and A3 beside the output pin.
+XW01   A1OUT AVSS  cparasitic  c=45f    $ 300 um, A1 to string end and R2a
+XW02   A2OUT AVSS  cparasitic  c=45f    $ 300 um, A2 to string end and R2b
+XW03   FB1   AVSS  cparasitic  c=20f    $ 130 um, four taps to A1's gate
+XW04   FB2   AVSS  cparasitic  c=20f    $ 130 um, four taps to A2's gate
+XW05   INN3  AVSS  cparasitic  c=15f    $ 100 um, R2a/R3a to A3
+XW06   INP3  AVSS  cparasitic  c=15f    $ 100 um, R2b/R3b to A3
+XW07   OUT   AVSS  cparasitic  c=30f    $ 200 um, A3 and R3a to the pin
+XW08   VBP   AVSS  cparasitic  c=60f    $ 400 um, bias to three op-amps and two DACs
+XW09   TR1A  AVSS  cparasitic  c=10f    $ 70 um, DAC to A1's load
+XW10   TR1B  AVSS  cparasitic  c=10f    $ 70 um
+XW11   TR3A  AVSS  cparasitic  c=10f    $ 70 um, DAC to A3's load
+XW12   TR3B  AVSS  cparasitic  c=10f    $ 70 um
 .ends kakia_core

@@ -4,6 +4,8 @@
 .subckt ls_up DVDD AVDD AVSS IN OUT OUTB
 
 * input inverter
+* minimum hv length; the pMOS twice as wide, so that the inverter still
+* switches near mid-rail with only 1.08 V of DVDD
 XIP    INB    IN     DVDD   DVDD   sg13_hv_pmos  w=1.2u  l=0.45u
 XIN    INB    IN     AVSS   AVSS   sg13_hv_nmos  w=0.6u  l=0.45u
 
@@ -13,7 +15,7 @@ XIN    INB    IN     AVSS   AVSS   sg13_hv_nmos  w=0.6u  l=0.45u
 XMA    OUTB   IN     AVSS   AVSS   sg13_hv_nmos  w=2u    l=0.45u
 XMB    OUT    INB    AVSS   AVSS   sg13_hv_nmos  w=2u    l=0.45u
 
-* latch
+* latch, deliberately weak
 XPA    OUTB   OUT    AVDD   AVDD   sg13_hv_pmos  w=0.3u  l=10u
 XPB    OUT    OUTB   AVDD   AVDD   sg13_hv_pmos  w=0.3u  l=10u
 .ends ls_up

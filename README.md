@@ -31,7 +31,20 @@ OUT - VREF = G (INP - INN), G = 280 / (units between the two closed taps).
 | ls_up | cells/ls_up.sp | DVDD to AVDD level shifter, true and complement |
 | kakia | cells/kakia.sp | the macro and its core, with estimated wire loads |
 
-## 2. Results
+## 2. Offset trim
+
+Offset is trimmed in production by a fixed sequence of five readings of OUT - VREF, taken with the inputs
+shorted at half supply. Two readings at gains 2 and 10 at mid codes (A1 32, A3 16) separate the offset
+between the input op-amps from the offset of A3, and both codes are set from the nominal steps (156.25 uV
+a code at A1's input, 312.5 uV at A3's, which is 62.5 uV at the amplifier input at gain 10). A1's real step
+is then measured from two gain-10 readings 8 codes apart, taken toward mid-range, and A1's code is set once
+more so that it cancels the whole gain-10 reading, A3's residual included. A fifth reading verifies the
+result. The sequence never searches, so the test time is fixed, and it stops without setting a code when a
+reading is missing, not a number or more than 1.5 V from VREF, or when the measured step is not positive or
+more than a factor of 2 from nominal. `python3 -m trim.bench offset` runs it on the transistors under the
+sign-off command; tests/test_trim.py runs it against a fake part.
+
+## 3. Results
 
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
@@ -56,28 +69,29 @@ signoff/kakia.toml` of 2026-12-25 on the transistor schematic with estimated wir
 | opamp_gain (own) | ≥ 100 dB | 95.8 dB, missed | fast_hot |
 | level_shifter (own) | 0 errors | 0 | every corner |
 | gain_error_cm_low, _high (own) | ±0.5 % | -0.288 % | fast_hot, sample 6 |
+| rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot |
 | model_agreement, logic rows | | not built | |
 
 Every figure not met and every part not yet built is listed in signoff/pending, which CI prints.
 
-## 3. Commands
+## 4. Commands
 
 | command | what it does |
 |---|---|
 | `make` | runs every bench of the whole amplifier at tt and prints its rows |
 | `make test` | the tests (pytest), the generated-netlist check and `signoff run signoff/kakia.toml`, whole |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. The last whole run took 18 minutes on
+CI is `.ci/run`, which installs what it uses and calls `make test`. The last whole run took 15 minutes on
 8 cores.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
 limits in signoff/kakia.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 While rows stand in signoff/pending the run ends with SIGNOFF OPEN.
 
-## 5. Repository
+## 6. Repository
 
 | folder | contents |
 |---|---|

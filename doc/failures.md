@@ -63,3 +63,8 @@ stage gave 74 dB at 85 C. Three attempts, each read from opamp_ol at fast_hot:
 3. Drain-side pair device 100 um / 2 um and load top 32 um / 4 um: 95.8 dB.
 The row stays open at 95.8 dB. A cascoded first stage (about 20 dB more) or more stage-two current is
 the fix; either changes the plan's current budget or structure.
+
+## 11. Stray figures from the level-shifter bench
+ngspice's `meas` inside a control loop prints `name = value`, which the sign-off run would have judged as
+figures of the ls bench. Fix: those measures are sent to /dev/null, and each result starts at -1 so that a
+failed measure counts as an error.
