@@ -51,7 +51,7 @@ PORTS         = ("AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 "
 GAIN_PINS     = {2: "G2", 4: "G4", 7: "G7", 10: "G10"}
 RIG           = "benches/rig.sp"
 RAIL_MARGIN   = 0.3             # V, from either rail
-STATE_MARGIN  = 0.3             # V, a level shifter output this close to its rail
+STATE_MARGIN  = 0.3             # V, most a level-shifter output may lie from its rail
 RUN_MINUTES   = 20
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
@@ -162,7 +162,8 @@ class NgspiceInstrument:
 
     def reading(self, gain, c1, c3, common=None, differential=0.0):
         # Every reading is a fresh run, so the mismatch sample must repeat from
-        # the header's seed alone.
+        # the header's seed alone. It does: readings 3 and 5 of a trim, taken in
+        # separate runs at one setting, agree to six digits (trim, tt sample 3).
         self.count += 1
         folder = self.folder / f"reading{self.count:02d}_g{gain}_c{c1}_{c3}"
         folder.mkdir(parents=True, exist_ok=True)

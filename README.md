@@ -49,7 +49,8 @@ sign-off command; tests/test_trim.py runs it against a fake part.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run
-signoff/kakia.toml` of 2026-12-25 on the transistor schematic with estimated wire loads (no layout yet).
+signoff/kakia.toml` inside `.ci/run` on a clean clone, 2026-12-25, on the transistor schematic with
+estimated wire loads (no layout yet).
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -81,8 +82,8 @@ Every figure not met and every part not yet built is listed in signoff/pending, 
 | `make` | runs every bench of the whole amplifier at tt and prints its rows |
 | `make test` | the tests (pytest), the generated-netlist check and `signoff run signoff/kakia.toml`, whole |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. The last whole run took 15 minutes on
-8 cores.
+CI is `.ci/run`, which installs what it uses and calls `make test`. The last two whole runs took 15 and 16.5 minutes
+on 8 cores.
 
 ## 5. Sign-off
 
