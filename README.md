@@ -82,7 +82,7 @@ Every figure not met and every part not yet built is listed in signoff/pending, 
 | `make` | runs every bench of the whole amplifier at tt and prints its rows |
 | `make test` | the tests (pytest), the generated-netlist check and `signoff run signoff/kakia.toml`, whole |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. The last two whole runs took 15 and 16.5 minutes
+CI is `.ci/run`, which installs what it uses and calls `make test`. The last three whole runs took 15 to 18 minutes
 on 8 cores.
 
 ## 5. Sign-off
