@@ -190,10 +190,10 @@ class DriftingPart(FakeInstrument):
         self.temperature = None
         self.temperatures = []
 
-    def reading(self, gain, c1, c3):
+    def reading(self, gain, c1, c3, common=None, differential=0.0):
         self.temperatures.append(self.temperature)
         self.d = self.base + self.shifts.get(self.temperature, 0.0)
-        return super().reading(gain, c1, c3)
+        return super().reading(gain, c1, c3, common, differential)
 
 
 @pytest.mark.parametrize("offsets, worst", [((-250, 120), -250), ((120, -250), -250),

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# bench.py  --  offset and drift benches on the transistors
+# bench.py  --  trim, drift, CMRR and gain-error benches
 #------------------------------------------------------------------------------
 import argparse
 import math
@@ -25,6 +25,14 @@ def worst_offset(offsets):
     return max(offsets, key=abs)
 
 
+def _measure(instrument, label, gain, c1, c3, common=None, differential=0.0):
+    try:
+        value = instrument.reading(gain, c1, c3, common, differential)
+    except InstrumentError as error:
+        raise TrimError(f"{label}: {error}") from error
+    return procedure.check_reading(value, label)
+
+
 def offset(instrument):
     """(figures, comments) of a trim at the instrument's own temperature."""
     result = procedure.run(instrument)
@@ -43,21 +51,9 @@ def drift(instrument):
     for temperature in DRIFT_TEMPERATURES:
         instrument.temperature = temperature
         label = f"drift reading at {temperature} C (gain {procedure.TRIM_GAIN}, c1 {result.c1}, c3 {result.c3})"
-        try:
-            value = instrument.reading(procedure.TRIM_GAIN, result.c1, result.c3)
-        except InstrumentError as error:
-            raise TrimError(f"{label}: {error}") from error
-        offsets.append(procedure.check_reading(value, label) / procedure.TRIM_GAIN)
+        offsets.append(_measure(instrument, label, procedure.TRIM_GAIN, result.c1, result.c3) / procedure.TRIM_GAIN)
         comments.append(f"offset at input at {temperature} C {offsets[-1] * 1e6:+.2f} uV")
     return [("offset_worst_uv", worst_offset(offsets) * 1e6)], comments
-
-
-def _measure(instrument, label, gain, c1, c3, common=None, differential=0.0):
-    try:
-        value = instrument.reading(gain, c1, c3, common, differential)
-    except InstrumentError as error:
-        raise TrimError(f"{label}: {error}") from error
-    return procedure.check_reading(value, label)
 
 
 def cmrr_db(gain, common_step, output_step):
