@@ -49,23 +49,34 @@ XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 * Load
 *------------------------------------------------------------------------------
 * 10 pF plus the 2 pF sampling capacitor, its switch held closed
-XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
-XCS    SMP   0     cap_cmim  w=36.5u  l=36.5u
+* The load is the customer's, outside the macro, so it stays exactly 10 pF
+* and 2 pF at every corner instead of following the kit's cap_cmim corner.
+CL     OUT   0     10p
+CS     SMP   0     2p
 XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   0     SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 RCK    AVDD  CK    100
 
 .control
 set num_threads=1
-save v(out) v(inp) v(inn) v(xdut.xcore.g10h)
+
+* gain 10 at mid codes; a run at any other setting fails its own rows
+set core = "xdut.xcore"
+set gain = 10
+set c1 = 32
+set c3 = 16
 op
-let g10_state = v(xdut.xcore.g10h)
-echo "g10_level_v = $&g10_state"
+let latch_wrong = 0
+.include conditions.inc
+echo "latch_wrong = $&latch_wrong"
+
 ac dec 40 10 1meg
-let gain = vdb(out)-vdb(inp,inn)
-meas ac gain_db find gain at=10
+let response = vdb(out) - vdb(inp, inn)
+meas ac gain_db find response at=10
+let gain_miss_db = abs(gain_db - 20*log10($gain))
+echo "gain_miss_db = $&gain_miss_db"
 let corner = gain_db - 3
-meas ac bw when gain=corner fall=1
+meas ac bw when response=corner fall=1
 let bw_khz = bw/1000
 echo "bw_khz = $&bw_khz"
 .endc

@@ -66,8 +66,10 @@ XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 *------------------------------------------------------------------------------
 * 10 pF held, 2 pF sampled for 20 us every 100 us and then emptied, as an
 * ADC's sampling capacitor is between conversions.
-XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
-XCS    SMP   0     cap_cmim  w=36.5u  l=36.5u
+* The load is the customer's, outside the macro, so it stays exactly 10 pF
+* and 2 pF at every corner instead of following the kit's cap_cmim corner.
+CL     OUT   0     10p
+CS     SMP   0     2p
 XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   CKB   SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 XRS    SMP   RST   0     0     sg13_hv_nmos  w=2u  l=0.5u
@@ -122,5 +124,32 @@ echo "g4_error_pct = $&g4_error_pct"
 echo "g7_error_pct = $&g7_error_pct"
 echo "g10_error_pct = $&g10_error_pct"
 echo "gain_error_pct = $&worst"
+
+* settling of the sampled output to 1 mV after each connection
+* The sampler connects at 60 us and every 100 us after, for 20 us. A window's
+* settling time runs from its connection to the last instant at which the
+* sampled output lies more than 1 mV from its value at the window's end.
+let settle_worst = 0
+let window = 0
+while window lt 17
+  let start = 60e-6 + window*100e-6
+  let stop = start + 19.9e-6
+  meas tran final find v(smp) at=$&stop
+  let away = (abs(v(smp) - final) gt 1e-3)*(time ge start)*(time le stop)
+  let settle = vecmax(away*time) - start
+  if settle lt 0
+    echo "Error: the sampled output never moved after the connection at $&start s"
+  end
+  let start_us = start*1e6
+  let settle_us = settle*1e6
+  echo "# connection at $&start_us us: settled to 1 mV in $&settle_us us"
+  if settle gt settle_worst
+    let settle_worst = settle
+  end
+  unlet final
+  let window = window + 1
+end
+let settle_worst_us = settle_worst*1e6
+echo "settle_worst_us = $&settle_worst_us"
 .endc
 .end

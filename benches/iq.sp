@@ -41,7 +41,8 @@ XT30   T3_0  dpin  end=0
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
-XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
+* customer's 10 pF, fixed at every corner
+CL     OUT   0     10p
 
 .control
 set num_threads=1

@@ -24,57 +24,99 @@ RINN   CM    INN   1k
 RVREF  CM    VREF  1k
 
 *------------------------------------------------------------------------------
-* Gain 10, mid codes
+* Gain 10, codes set from the control section
 *------------------------------------------------------------------------------
+* TMSB drives the top bit of each code and TLSB every other bit, so the
+* runs at mid codes (32, 16), top codes (63, 31) and zero codes share them.
 XG2    G2    dpin  end=0
 XG4    G4    dpin  end=0
 XG7    G7    dpin  end=0
 XG10   G10   dpin  start=1  end=1
-XT15   T1_5  dpin  start=1  end=1
-XT14   T1_4  dpin  end=0
-XT13   T1_3  dpin  end=0
-XT12   T1_2  dpin  end=0
-XT11   T1_1  dpin  end=0
-XT10   T1_0  dpin  end=0
-XT34   T3_4  dpin  start=1  end=1
-XT33   T3_3  dpin  end=0
-XT32   T3_2  dpin  end=0
-XT31   T3_1  dpin  end=0
-XT30   T3_0  dpin  end=0
+VMSB   DMSB  0     {dvdd}
+VLSB   DLSB  0     0
+RMSB   DMSB  TMSB  1k
+RLSB   DLSB  TLSB  1k
 
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
-+      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
-+      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
++      G2    G4    G7    G10   TMSB  TLSB  TLSB  TLSB  TLSB  TLSB
++      TMSB  TLSB  TLSB  TLSB  TLSB  kakia
 
 *------------------------------------------------------------------------------
 * Load
 *------------------------------------------------------------------------------
 * 10 pF plus the 2 pF sampling capacitor, its switch held closed
-XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
-XCS    SMP   0     cap_cmim  w=36.5u  l=36.5u
+* The load is the customer's, outside the macro, so it stays exactly 10 pF
+* and 2 pF at every corner instead of following the kit's cap_cmim corner.
+CL     OUT   0     10p
+CS     SMP   0     2p
 XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   0     SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 RCK    AVDD  CK    100
 
 .control
 set num_threads=1
+set core = "xdut.xcore"
+set gain = 10
 op
-let g10_state = v(xdut.xcore.g10h)
-echo "g10_level_v = $&g10_state"
+let supply = v(dvdd)
+set dvdd_level = "$&supply"
 
-* one frequency point, 1 kHz, with every device's share kept
-noise v(out,vref) vd lin 1 1k 1k 1
-setplot noise1
-let vn_1k_nv = inoise_spectrum*1e9
-echo "vn_1k_nv = $&vn_1k_nv"
+* Totals are kept as variables, since a vector lives in one plot only.
+set latch_total = 0
+set miss_worst = 0
+set vn_worst = 0
 
-* shares at the output of one R2 unit and one string unit: the rhigh
-* resistors must make noise in this run
-let r2_unit_nv = onoise_n.xdut.xcore.xdif.xr2a1.nr1*1e9
-let string_unit_nv = onoise_n.xdut.xcore.xstr.xr140.nr1*1e9
-let pair_a1_nv = onoise_n.xdut.xcore.xa1.xm1a.nsg13_hv_pmos*1e9
-echo "r2_unit_out_nv = $&r2_unit_nv"
-echo "string_unit_out_nv = $&string_unit_nv"
-echo "a1_pair_device_out_nv = $&pair_a1_nv"
+* The DAC reference's noise splits evenly between the load nodes only at
+* mid codes; at either end of a code all of it lands on one side.
+foreach c1 32 63 0
+  let code = floor($c1/2)
+  set c3 = "$&code"
+  if $c1 ge 32
+    alter @vmsb[dc] = $dvdd_level
+  else
+    alter @vmsb[dc] = 0
+  end
+  if $c1 eq 63
+    alter @vlsb[dc] = $dvdd_level
+  else
+    alter @vlsb[dc] = 0
+  end
+
+  * conditions
+  op
+  let latch_wrong = 0
+  .include conditions.inc
+  let total = $latch_total + latch_wrong
+  set latch_total = "$&total"
+  ac lin 1 10 10
+  let miss = abs(vdb(out) - vdb(inp, inn) - 20*log10($gain))
+  if miss gt $miss_worst
+    set miss_worst = "$&miss"
+  end
+
+  * one frequency point, 1 kHz, with every device's share kept
+  noise v(out,vref) vd lin 1 1k 1k 1
+  let vn = inoise_spectrum*1e9
+  echo "# c1 $c1 c3 $c3: $&vn nV/rtHz at 1 kHz ($curplot)"
+  if vn gt $vn_worst
+    set vn_worst = "$&vn"
+  end
+
+  * shares at the output of one R2 unit and one string unit, at mid codes:
+  * the rhigh resistors must make noise in this run
+  if $c1 eq 32
+    let r2_unit_nv = onoise_n.xdut.xcore.xdif.xr2a1.nr1*1e9
+    let string_unit_nv = onoise_n.xdut.xcore.xstr.xr140.nr1*1e9
+    let pair_a1_nv = onoise_n.xdut.xcore.xa1.xm1a.nsg13_hv_pmos*1e9
+    echo "vn_mid_nv = $&vn"
+    echo "r2_unit_out_nv = $&r2_unit_nv"
+    echo "string_unit_out_nv = $&string_unit_nv"
+    echo "a1_pair_device_out_nv = $&pair_a1_nv"
+  end
+end
+
+echo "latch_wrong = $latch_total"
+echo "gain_miss_db = $miss_worst"
+echo "vn_1k_nv = $vn_worst"
 .endc
 .end

@@ -34,8 +34,10 @@ IZ3    0     OUT   dc 0 ac 0
 *------------------------------------------------------------------------------
 * The sampling capacitor is emptied while its switch is open, as between
 * conversions; left floating it leaves the operating point undefined.
-XCL    OUT   0     cap_cmim  w=81.6u  l=81.6u
-XCS    SMP   0     cap_cmim  w=36.5u  l=36.5u
+* The load is the customer's, outside the macro, so it stays exactly 10 pF
+* and 2 pF at every corner instead of following the kit's cap_cmim corner.
+CL     OUT   0     10p
+CS     SMP   0     2p
 XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   CKB   SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 XRS    SMP   CKB   0     0     sg13_hv_nmos  w=2u  l=0.5u
@@ -78,12 +80,21 @@ let level_dvdd = v(dvdd)
 let level_avdd = v(avdd)
 set dvdd_level = "$&level_dvdd"
 set avdd_level = "$&level_avdd"
+
+* own conditions: latch states at every operating point, and the DC gain
+* from the outputs at VREF + 1 V and VREF - 1 V at every gain
+set core = "xk"
+set c1 = 32
+set c3 = 16
+set latch_total = 0
+set miss_worst = 0
 foreach g 2 4 7 10
   alter @vg2[dc] = 0
   alter @vg4[dc] = 0
   alter @vg7[dc] = 0
   alter @vg10[dc] = 0
   alter @vg$g[dc] = $dvdd_level
+  set gain = $g
   foreach l 0 1 -1
     let half = $l/(2*$g)
     alter @vdp[dc] = $&half
@@ -92,11 +103,24 @@ foreach g 2 4 7 10
     alter @vck[dc] = $avdd_level
     alter @vckb[dc] = 0
 
-    * OUT must sit at VREF + level, or a level shifter is in the wrong state
     op
-    let miss = abs(v(out) - v(vref) - $l)
-    if miss gt 0.02
-      echo "Error: gain $g level $l: OUT is $&miss V off its level"
+    let latch_wrong = 0
+    .include conditions.inc
+    let total = $latch_total + latch_wrong
+    set latch_total = "$&total"
+    let swing = v(out) - v(vref)
+    let input = v(inp) - v(inn)
+    if $l eq 1
+      set swing_high = "$&swing"
+      set input_high = "$&input"
+    end
+    if $l eq -1
+      let closed = ($swing_high - swing)/($input_high - input)
+      let miss = abs(20*log10(abs(closed)/$g))
+      echo "# gain $g: closed-loop DC gain $&closed"
+      if miss gt $miss_worst
+        set miss_worst = "$&miss"
+      end
     end
 
     * A1 and A2 opened together: common mode (1), differential mode (-1)
@@ -121,6 +145,9 @@ foreach g 2 4 7 10
       foreach amp 1 2
         let tmag = mag(t$amp)
         let tph = cph(t$amp)*180/pi
+
+        * a measure that fails in this plot must not keep the last
+        * amplifier's value, so it and its results are removed after use
         meas ac fc when tmag=1 fall=1
         meas ac phase find tph at=fc
         let margin = 180 + phase
@@ -135,6 +162,7 @@ foreach g 2 4 7 10
             set a2 = "$&margin"
           end
         end
+        unlet fc phase margin
       end
     end
 
@@ -164,9 +192,15 @@ foreach g 2 4 7 10
       if margin lt $a3
         set a3 = "$&margin"
       end
+      unlet fc phase margin
     end
+
+    * A run keeps 96 AC plots of the whole macro otherwise (4.5 GB).
+    destroy all
   end
 end
+echo "latch_wrong = $latch_total"
+echo "gain_miss_db = $miss_worst"
 echo "a1_deg = $a1"
 echo "a2_deg = $a2"
 echo "a3_deg = $a3"

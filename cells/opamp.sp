@@ -41,20 +41,26 @@ XM4A   LB0   TRA   AVSS  AVSS  sg13_hv_nmos  w=4u   l=10u
 *------------------------------------------------------------------------------
 * Second stage
 *------------------------------------------------------------------------------
-* Weak inversion at 2 uA: gm2 48 uA/V puts the output pole of 12 pF above
-* 600 kHz; 3 um length keeps ro at 13 MOhm, well above the resistive load.
+* Weak inversion at 2.5 uA: gm2 60 uA/V puts the output pole of 12 pF near
+* 800 kHz, keeping pace with GBW; 3 um length keeps ro near 10 MOhm, well
+* above the resistive load. At the swing end, fast_hot, A1 sources about
+* 1.2 uA into the string and R2 and stage two keeps 1.3 uA, for 102 dB.
 XM6    OUT   TRB   AVSS  AVSS  sg13_hv_nmos  w=80u  l=3u
-* four copies of the bias diode, 2.0 uA
-XM7    OUT   VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u  m=4
+* five copies of the bias diode, 2.5 uA
+XM7    OUT   VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u  m=5
 
 *------------------------------------------------------------------------------
 * Compensation
 *------------------------------------------------------------------------------
-* Cc 2.5 pF: GBW = gm1 / (2 pi Cc) = 5.6 uA/V / 15.7 pF = 360 kHz at tt.
-* Rz 400 kOhm (bcs and 85 C: 260 kOhm) stays far above 1/gm2 even at the
-* swing end, where stage two keeps a third of its current and 1/gm2 reaches
-* 60 kOhm, so the zero stays in the left half plane near 170 kHz and lifts
-* A3's margin into 12 pF; 1/gm2 at rest (21 kOhm) lost 14 degrees there.
-XCC    TRB   CZ                cap_cmim      w=41u  l=41u
-XRZ    OUT   CZ    AVSS        rhigh         w=0.5u l=123u
+* Cc 2.0 pF: GBW = gm1 / (2 pi Cc) = 5.6 uA/V / 12.6 pF = 450 kHz at tt, so
+* the gain-10 bandwidth stays above 20 kHz hot with wcs passives, where
+* gm1 falls as 1/T and Cc rises; 2.5 pF gave 18.9 kHz there.
+* Rz 400 kOhm of rppd keeps the zero in the left half plane near 210 kHz,
+* where it lifts A3's margin into 12 pF; 1/gm2 is at most 35 kOhm, at the
+* swing end with half the stage-two current. rppd spreads 1.2 times over
+* the corners against rhigh's 2.2 times: an rhigh Rz of 400 kOhm left A3
+* 56.5 degrees at fast_hot (260 kOhm there), and one large enough for
+* fast_hot let gm1 Rz pass unity at wcs and -40 C (A3 34 degrees).
+XCC    TRB   CZ                cap_cmim      w=36.7u l=36.7u
+XRZ    OUT   CZ    AVSS        rppd          w=0.5u l=786u
 .ends opamp

@@ -5,10 +5,12 @@ KAKIA design review
 --------
 
 The plan of KAKIA was reviewed before any circuit was drawn, and its findings DR1 to DR11 were folded into
-the plan. A second reading of the plan and the specification added DR12 and DR13. The table below keeps
-each finding with its failing case, its severity, the fix that went into the design (or the reason for
-none) and the test or run that would fail if it came back. Figures come from ``signoff run
-signoff/kakia.toml`` of 2026-12-25 on the schematic with estimated wire loads, unless a row says otherwise.
+the plan. A second reading of the plan and the specification added DR12 and DR13, and a review of the first
+cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were found while those were
+mended. The table below keeps each finding with its failing case, its severity, the fix that went into
+the design (or the reason for none) and the test or run that would fail if it came back. Figures come
+from ``signoff run signoff/kakia.toml`` of 2026-12-25, with the op-amp and trim_dac6 extracted from their
+layouts, unless a row says otherwise.
 
 2. Findings
 -----------
@@ -112,3 +114,65 @@ The findings are listed by number.
      - The pm bench sweeps OUT = VREF and VREF +- 1 V at every gain. The nulling resistor (400 kOhm)
        stays above 1/gm2 at the swing end.
      - pm bench; the worst case is A3 at VREF + 1 V, fast_hot
+   * - DR14
+     - ac, noise and pm cannot fail at the wrong gain or on a fallback operating point: with G10 stuck
+       low and G2 closed the ac run gives gain 2 and 93.8 kHz, and the bandwidth row passes.
+     - high
+     - Each deck checks its own conditions after every operating point: the fifteen level-shifter
+       states (benches/conditions.inc), the closed-loop gain (gain 10 within 0.1 dB in ac and noise,
+       each of the four gains in pm from the outputs at VREF +- 1 V), and a post script that counts
+       operating points reached only by the transient fallback.
+     - rows ac_gain, ac_latches, ac_operating_point and their noise and pm twins; planted fault
+       tests/faults/ac_gain10_stuck_low.patch (gain_miss_db 13.98, latch_wrong 2) must fail ac_gain
+   * - DR15
+     - The customer's 10 pF and 2 pF were cap_cmim, so they followed the kit's capacitor corner together
+       with Cc, and the case silicon gives (a fixed 12 pF against 0.9 Cc) was never simulated.
+     - medium
+     - The load is exactly 10 pF and 2 pF at every corner in every bench. With the first-cut op-amp, A3
+       fell from 61.1 to 59.3 degrees at fast_hot and the bandwidth at slow_cold from 23.6 to 23.55 kHz.
+     - pm at fast_hot, ac at slow_cold (signoff sim, before the re-sizing of DR16)
+   * - DR16
+     - Bandwidth at gain 10 falls with temperature and with wcs passives, and no signed-off corner is hot
+       with wcs passives.
+     - high
+     - The crossings were run (doc/crossings.md). The first cut gave 18.9 kHz at slow_hot and 19.4 kHz
+       at ff, 3.0 V, 85 C, wcs. Cc went from 2.5 to 2.0 pF and stage two from 2.0 to 2.5 uA, which also
+       closed DR9 (102.0 dB at fast_hot, from 95.8). Supply current 9.74 uA at tt (schematic).
+     - row bandwidth; doc/crossings.md; doc/failures.md, item 12
+   * - DR17
+     - Noise ran only at mid codes, where the DAC reference's noise splits evenly between the loads.
+     - medium
+     - The noise bench runs at mid codes (32, 16), top codes (63, 31) and zero codes, and the row takes
+       the worst: 155 nV/rtHz at mid codes and 159 at either end at tt on the schematic.
+     - row noise; vn_mid_nv printed beside it
+   * - DR18
+     - After slewing, A3 overshoots and each sampler connection (0.42 V kick) recovers in about 8 us of
+       the 20 us window, and nothing recorded how much of the window was left.
+     - low
+     - func prints the settling time of the sampled output to 1 mV after each of its 17 connections and
+       the worst, settle_worst_us (11.7 us at tt on the schematic, a connection that charges the
+       emptied 2 pF to VREF + 1 V).
+     - func, figure settle_worst_us at every corner (no row)
+   * - DR19
+     - The arithmetic in the decks' control sections (func's gain error and settling, dac's DNL, pm's
+       Middlebrook margin, ac's gain and -3 dB point, the latch check) had no known-answer test.
+     - medium
+     - tests/test_decks.py runs each deck's own control section on ideal circuits with known answers
+       (gain 10.1, a one-pole corner, a two-pole loop of known margin for each op-amp, a DAC with one
+       bit 1.5 units, a known settling exponential), in both orders where a worst is picked.
+     - tests/test_decks.py, tests/test_oplog.py
+   * - DR20
+     - In pm, a crossing measure that failed for A2 left A2's margin at A1's value from the same plot.
+     - medium
+     - The deck removes each amplifier's crossing, phase and margin after use, so a failed measure stops
+       the run.
+     - tests/test_decks.py, test_pm_no_crossing_prints_no_other_margin
+   * - DR21
+     - An rhigh nulling resistor spreads 2.2 times over the corners. After DR16 A3 kept 56.5 degrees at
+       fast_hot; a larger rhigh Rz or more Cf3 rescued fast_hot but gm1 Rz passed unity at wcs and
+       -40 C (A3 16.7 to 48.4 degrees at slow_cold).
+     - high
+     - Rz is 400 kOhm of rppd, which spreads 1.2 times: A3 62.9 degrees at fast_hot on the schematic,
+       bandwidth unchanged.
+     - pm at every corner, row phase_margin_a3; doc/failures.md, item 13
+

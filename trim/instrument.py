@@ -9,6 +9,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from trim.oplog import fallbacks
 from trim.procedure import InstrumentError
 
 #------------------------------------------------------------------------------
@@ -85,7 +86,7 @@ def interpret(text, code=0):
 
     # An operating point that only a pseudo-transient reached can leave a
     # level shifter's latch half way, so it is refused outright.
-    if "transient op" in text.lower():
+    if fallbacks(text):
         raise InstrumentError("the operating point converged only through the transient fallback")
     wrong = read_figure(text, "latch_wrong")
     if wrong:

@@ -51,20 +51,44 @@ nulling resistor of the next item; the worst common-mode figure is now 65 degree
 ## 9. A3 at 52 degrees at fast_hot
 A nulling resistor near 1/gm2 at rest (62 kOhm) left A3 52 degrees into 12 pF at fast_hot with OUT at
 VREF + 1 V, where stage two has lost current and rhigh is at its bcs value and 85 C. Fix: 400 kOhm, which
-stays far above 1/gm2 at the swing end; A3 keeps 61 degrees there (pm, fast_hot).
+stays far above 1/gm2 at the swing end; A3 kept 61 degrees there (pm, fast_hot) until the op-amp was
+re-sized (items 12 and 13).
 
-## 10. Open-loop gain at the swing end, fast_hot (not mended)
+## 10. Open-loop gain at the swing end, fast_hot
 The op-amp must keep 100 dB into A1's real load at both ends of the swing. At fast_hot, sourcing about
 1 uA into the string and R2 leaves stage two 0.8 uA (gm2 20 uA/V into 0.6 MOhm, 22 dB), and the first
-stage gave 74 dB at 85 C. Three attempts, each read from opamp_ol at fast_hot:
+stage gave 74 dB at 85 C. Four attempts, each read from opamp_ol at fast_hot:
 1. First cut (load 2 um wide, self-cascode tops 16 um / 2 um and 100 um / 1 um): 83.1 dB. TRB sat at
    0.39 V and the load's top device left saturation.
 2. Load 4 um wide with a 32 um / 2 um top: 93.5 dB.
 3. Drain-side pair device 100 um / 2 um and load top 32 um / 4 um: 95.8 dB.
-The row stays open at 95.8 dB. A cascoded first stage (about 20 dB more) or more stage-two current is
-the fix; either changes the plan's current budget or structure.
+4. Stage two at 2.5 uA (five copies of the bias diode), the change that the bandwidth at the crossings
+   needed (item 12): 102.0 dB, so stage two keeps 1.3 uA at the swing end.
 
 ## 11. Stray figures from the level-shifter bench
 ngspice's `meas` inside a control loop prints `name = value`, which the sign-off run would have judged as
 figures of the ls bench. Fix: those measures are sent to /dev/null, and each result starts at -1 so that a
 failed measure counts as an error.
+
+## 12. Bandwidth under 20 kHz at hot with wcs passives
+The first cut gave 23.6 kHz at slow_cold but 18.9 kHz at slow_hot (ss, 3.0 V, 85 C, wcs passives) and
+19.4 kHz at ff, 3.0 V, 85 C with wcs passives (ac, crossings). In weak inversion gm1 falls as 1/T, and Cc
+and rhigh both rise at wcs, so hot with wcs passives is the slow case, which no signed-off corner reaches.
+Fix: Cc from 2.5 to 2.0 pF (GBW 1.25 times) and stage two from 2.0 to 2.5 uA, so that gm2 and A3's output
+pole rise by the same factor. Bandwidth became 23.3 kHz at slow_hot and 23.9 kHz at the fast hot crossing
+on the schematic, the supply current 9.74 uA at tt.
+
+## 13. An rhigh nulling resistor fits only one end of the range
+After the change of item 12, A3 kept 56.5 degrees at fast_hot (VREF + 1 V, sampler connected, pm). A larger
+rhigh nulling resistor lifts the margin there (550 kOhm gave 62.5 degrees and 700 kOhm 67.1), but rhigh
+spreads 2.2 times between bcs at 85 C and wcs at -40 C. At the cold corners gm1 Rz then passes unity, the
+loop gain stays flat past the zero, and A3 fell to 33.7 degrees (550 kOhm) and 16.7 degrees (700 kOhm) at
+slow_cold, against 75.8 degrees with 400 kOhm. More Cf3 (0.8 pF) gave 63.8 degrees at fast_hot and 48.4 at
+slow_cold for the same reason. Fix: Rz of 400 kOhm in rppd, which spreads 1.2 times over the corners (TC1
++170 ppm/K, sheet +-10%). A3 then keeps 62.9 degrees at fast_hot, and bandwidth at slow_hot stays at
+23.2 kHz (pm and ac on the schematic, outside CI).
+
+## 14. Substrate ties out of reach in the first op-amp layout
+The first layout of the op-amp put its mirror rows and XM6 inside one ring of substrate ties, and
+the project's LU.b measurement found two N+ areas at 22.65 um from the nearest tie. Fix: a strip of ties
+across the middle of the nMOS block; the worst distance is now 12.85 um (rules bench).
