@@ -75,7 +75,9 @@ XLT3_0 DVDD  AVDD  AVSS  T3_0  T3H0  T3L0  ls_up
 * Estimated wire loads
 *------------------------------------------------------------------------------
 * Metal2 at about 0.15 fF/um with fringe, lengths from a floorplan with the
-* string and R2/R3 between A1 and A2, and A3 beside the output pin.
+* string and R2/R3 between A1 and A2, and A3 beside the output pin. Each is a
+* route between blocks: the drawn op-amp and trim_dac6 bring their own
+* wiring in their extracted netlists, and the top level is not drawn yet.
 XW01   A1OUT AVSS  cparasitic  c=45f    $ 300 um, A1 to string end and R2a
 XW02   A2OUT AVSS  cparasitic  c=45f    $ 300 um, A2 to string end and R2b
 XW03   FB1   AVSS  cparasitic  c=20f    $ 130 um, four taps to A1's gate

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from trim import bench, procedure
-from trim.instrument import FakeInstrument, NgspiceInstrument, interpret, read_figure
+from trim.instrument import (FakeInstrument, NgspiceInstrument, interpret, node_voltages, read_figure,
+                             starting_point)
 from trim.procedure import S1_NOMINAL, S3_NOMINAL, InstrumentError, TrimError, step_at_input
 
 CASES = Path(__file__).parent / "cases"
@@ -382,3 +383,68 @@ def test_interpret_reads_good_log():
     assert interpret(text) == -2.84e-3
     with pytest.raises(InstrumentError, match="exited with 1"):
         interpret(text, 1)
+
+
+#------------------------------------------------------------------------------
+# Starting point of the next reading
+#------------------------------------------------------------------------------
+def test_node_voltages_keep_nodes_only(tmp_path):
+    nodes = tmp_path / "nodes.txt"
+    nodes.write_text("avdd = 3.300000e+00\nxdut.xcore.tr1a = 7.8e-01\nvavdd#branch = -9.7e-06\n"
+                     "r_v = -2.2e-03\nlatch_wrong = 0.000000e+00\n")
+    assert node_voltages(nodes) == {"avdd": 3.3, "xdut.xcore.tr1a": 0.78}
+
+
+def test_node_voltages_without_file(tmp_path):
+    assert node_voltages(tmp_path / "nodes.txt") == {}
+
+
+def _previous():
+    nodes = {"avdd": 3.3, "dvdd": 1.2, "g10": 1.2, "xg10.drv": 1.2, "g2": 0.0,
+             "xdut.xcore.g10h": 3.3, "xdut.xcore.g10l": 0.0, "xdut.xcore.xlg10.inb": 0.0,
+             "xdut.xcore.g2h": 0.0, "xdut.xcore.g2l": 3.3, "xdut.xcore.xlg2.inb": 1.2,
+             "xdut.xcore.t1h5": 3.3, "xdut.xcore.t1l5": 0.0, "xdut.xcore.xlt1_5.inb": 0.0,
+             "xdut.xcore.tr1a": 0.78, "xdut.xcore.tr1b": 0.56, "xdut.xcore.tr3a": 0.91,
+             "xdut.xcore.tr3b": 0.62, "xdut.xcore.xd1.d5": 0.78, "xdut.xcore.xd1.d0": 0.56,
+             "xdut.xcore.xd3.d4": 0.62, "xdut.xcore.out": 1.65}
+    return nodes
+
+
+def _levels(gain, c1, c3):
+    levels = {f"G{value}": value == gain for value in (2, 4, 7, 10)}
+    levels |= {f"T1_{bit}": bool(c1 >> bit & 1) for bit in range(6)}
+    return levels | {f"T3_{bit}": bool(c3 >> bit & 1) for bit in range(5)}
+
+
+def test_starting_point_moves_latches_to_the_new_pins():
+    start = starting_point(_previous(), _levels(2, 1, 0))
+    assert start["xdut.xcore.g2h"] == 3.3 and start["xdut.xcore.g2l"] == 0.0
+    assert start["xdut.xcore.xlg2.inb"] == 0.0 and start["g2"] == 1.2
+    assert start["xdut.xcore.g10h"] == 0.0 and start["xdut.xcore.g10l"] == 3.3
+    assert start["xdut.xcore.xlg10.inb"] == 1.2 and start["g10"] == 0.0 and start["xg10.drv"] == 0.0
+    assert start["xdut.xcore.t1h5"] == 0.0 and start["xdut.xcore.xlt1_5.inb"] == 1.2
+    assert start["xdut.xcore.out"] == 1.65
+
+
+def test_starting_point_steers_dac_drains_both_ways():
+    # A1's DAC is crossed: a high bit sits on TR1A; A3's is not: on TR3B.
+    high = starting_point(_previous(), _levels(10, 63, 31))
+    low = starting_point(_previous(), _levels(10, 0, 0))
+    assert high["xdut.xcore.xd1.d5"] == 0.78 and low["xdut.xcore.xd1.d5"] == 0.56
+    assert high["xdut.xcore.xd1.d0"] == 0.78 and low["xdut.xcore.xd1.d0"] == 0.56
+    assert high["xdut.xcore.xd3.d4"] == 0.62 and low["xdut.xcore.xd3.d4"] == 0.91
+
+
+def test_starting_point_adds_no_node_of_its_own():
+    start = starting_point(_previous(), _levels(10, 32, 16))
+    assert set(start) == set(_previous())
+
+
+def test_deck_starts_from_the_last_reading(tmp_path):
+    instrument = NgspiceInstrument("h", "n", tmp_path)
+    assert ".nodeset" not in instrument.deck(10, 32, 16)
+    instrument.previous = _previous()
+    deck = instrument.deck(2, 32, 16)
+    assert ".nodeset v(xdut.xcore.g2h)=3.3\n" in deck
+    assert ".nodeset v(xdut.xcore.g10h)=0\n" in deck
+    assert deck.index(".nodeset") < deck.index(".control")

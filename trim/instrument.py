@@ -54,12 +54,14 @@ RIG           = "benches/rig.sp"
 RAIL_MARGIN   = 0.3             # V, from either rail
 STATE_MARGIN  = 0.3             # V, most a level-shifter output may lie from its rail
 RUN_MINUTES   = 20
+NODES         = "nodes.txt"     # operating point of a reading, every node
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|no such command|is not a valid|^\s*undefined parameter|"
                     r"unable to open|too (few|many) parameters",
                     re.IGNORECASE)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+_NODE  = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_figure(text, name):
@@ -113,6 +115,7 @@ class NgspiceInstrument:
         self.folder = Path(folder)
         self.temperature = temperature
         self.count = 0
+        self.previous = {}
 
     def deck(self, gain, c1, c3, common=None, differential=0.0):
         """Inputs at common (V, default half supply) +- differential/2, VREF at half supply."""
@@ -145,6 +148,10 @@ class NgspiceInstrument:
         text += "".join(f"X{pin:<5s} {pin} dpin start={int(high)} end={int(high)}\n" for pin, high in levels.items())
         text += "\nXDUT " + " ".join(PORTS) + " kakia\n"
         text += "COUT   OUT 0 10p\n"
+        if self.previous:
+            text += "\n* start from the last reading, pins at their new levels\n"
+            text += "".join(f".nodeset v({node})={value:.10g}\n"
+                            for node, value in starting_point(self.previous, levels).items())
         text += "\n.control\n"
         text += "set num_threads=1\n"
         text += "op\n"
@@ -158,13 +165,15 @@ class NgspiceInstrument:
             text += f"let latch_wrong = latch_wrong + ({test})\n"
         for name in ("avdd_v", "out_v", "r_v", "latch_wrong"):
             text += f'echo "{name} = $&{name}"\n'
+        text += f"print all > {NODES}\n"
         text += ".endc\n.end\n"
         return text
 
     def reading(self, gain, c1, c3, common=None, differential=0.0):
         # Every reading is a fresh run, so the mismatch sample must repeat from
         # the header's seed alone. It does: readings 3 and 5 of a trim, taken in
-        # separate runs at one setting, agree to six digits (trim, tt sample 3).
+        # separate runs at one setting from different starting points, differ by
+        # 0.07 uV at the output (trim, tt sample 1, extracted core).
         self.count += 1
         folder = self.folder / f"reading{self.count:02d}_g{gain}_c{c1}_{c3}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -190,6 +199,56 @@ class NgspiceInstrument:
             raise InstrumentError(f"ngspice did not start: {error}") from None
 
         try:
-            return interpret(log.read_text(errors="replace"), done.returncode)
+            value = interpret(log.read_text(errors="replace"), done.returncode)
         except InstrumentError as error:
             raise InstrumentError(f"{error}; see {log}") from None
+        self.previous = node_voltages(folder / NODES)
+        return value
+
+
+#------------------------------------------------------------------------------
+# Starting point
+#------------------------------------------------------------------------------
+# On the extracted core an operating point from nothing took 3100 iterations
+# of gmin stepping. Newton converges in a few from the last reading's node
+# voltages, but only once the level shifters and the DAC drains are moved to
+# the states of the new pins: from a latch in its old state it falls back to
+# gmin stepping again. The answer is the same operating point either way.
+READING_VECTORS = ("avdd_v", "out_v", "r_v", "latch_wrong")
+
+
+def node_voltages(path):
+    """Node voltages printed by a reading, or {} without them."""
+    if not Path(path).is_file():
+        return {}
+    voltages = {}
+    for match in map(_NODE.match, Path(path).read_text(errors="replace").splitlines()):
+        if match and match[1] not in READING_VECTORS:
+            voltages[match[1]] = float(match[2])
+    return voltages
+
+
+def starting_point(previous, levels, core="xdut.xcore"):
+    """Nodeset from the last reading's voltages, with the pins' latches, their
+    level-shifter inverters and the DAC drains set as levels (pin: high) ask."""
+    start = dict(previous)
+    rail, control = previous.get("avdd", 0.0), previous.get("dvdd", 0.0)
+    for pin, high in levels.items():
+        name = pin.lower()
+        outputs = name.replace("_", "h"), name.replace("_", "l")
+        if "_" not in name:
+            outputs = name + "h", name + "l"
+        settings = {name: control * high, f"x{name}.drv": control * high,
+                    f"{core}.{outputs[0]}": rail * high, f"{core}.{outputs[1]}": rail * (not high),
+                    f"{core}.xl{name}.inb": control * (not high)}
+        start |= {node: value for node, value in settings.items() if node in previous}
+
+    # A1's DAC has its outputs crossed at the top level (TRB port on TR1A).
+    for dac, code_pin, high_net, low_net, bits in (("xd1", "T1", "tr1a", "tr1b", 6),
+                                                    ("xd3", "T3", "tr3b", "tr3a", 5)):
+        for bit in range(bits):
+            node = f"{core}.{dac}.d{bit}"
+            net = f"{core}.{high_net if levels[f'{code_pin}_{bit}'] else low_net}"
+            if node in previous and net in previous:
+                start[node] = previous[net]
+    return start
