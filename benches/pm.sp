@@ -167,35 +167,41 @@ foreach g 2 4 7 10
     end
 
     * A3 alone, sampler connected (1) and open (0)
-    foreach sample 1 0
-      if $sample = 0
-        alter @vck[dc] = 0
-        alter @vckb[dc] = $avdd_level
+    * A3's loop does not pass through the gain taps: at tt and fast_hot its
+    * margin moved less than 0.2 degree over the four gains and was lowest at
+    * gain 10, so it is opened at gain 10 only, at each output level, which
+    * saves a third of the run.
+    if $g eq 10
+      foreach sample 1 0
+        if $sample = 0
+          alter @vck[dc] = 0
+          alter @vckb[dc] = $avdd_level
+        end
+        alter @vz3[acmag] = 1
+        ac dec 20 100 10meg
+        let tv3 = -v(o3)/v(out)
+        set voltage = $curplot
+        alter @vz3[acmag] = 0
+        alter @iz3[acmag] = 1
+        ac dec 20 100 10meg
+        let ti3 = -vz3#branch/(vz3#branch + 1)
+        let t3 = ({$voltage}.tv3*ti3 - 1)/({$voltage}.tv3 + ti3 + 2)
+        alter @iz3[acmag] = 0
+        let tmag = mag(t3)
+        let tph = cph(t3)*180/pi
+        meas ac fc when tmag=1 fall=1
+        meas ac phase find tph at=fc
+        let margin = 180 + phase
+        let fk = fc/1000
+        echo "# A3 sampler $sample gain $g level $l: $&margin deg at $&fk kHz"
+        if margin lt $a3
+          set a3 = "$&margin"
+        end
+        unlet fc phase margin
       end
-      alter @vz3[acmag] = 1
-      ac dec 20 100 10meg
-      let tv3 = -v(o3)/v(out)
-      set voltage = $curplot
-      alter @vz3[acmag] = 0
-      alter @iz3[acmag] = 1
-      ac dec 20 100 10meg
-      let ti3 = -vz3#branch/(vz3#branch + 1)
-      let t3 = ({$voltage}.tv3*ti3 - 1)/({$voltage}.tv3 + ti3 + 2)
-      alter @iz3[acmag] = 0
-      let tmag = mag(t3)
-      let tph = cph(t3)*180/pi
-      meas ac fc when tmag=1 fall=1
-      meas ac phase find tph at=fc
-      let margin = 180 + phase
-      let fk = fc/1000
-      echo "# A3 sampler $sample gain $g level $l: $&margin deg at $&fk kHz"
-      if margin lt $a3
-        set a3 = "$&margin"
-      end
-      unlet fc phase margin
     end
 
-    * A run keeps 96 AC plots of the whole macro otherwise (4.5 GB).
+    * Otherwise a run keeps every AC plot of the whole macro (4.5 GB for 96).
     destroy all
   end
 end

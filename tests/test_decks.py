@@ -256,7 +256,9 @@ def expected_margins(amplifiers=AMPLIFIERS, scale=None):
     result = {}
     for name, (a0, p1, p2) in amplifiers.items():
         worst = 180.0
-        for k in (scale.get(gain, 1.0) for gain in (2, 4, 7, 10)):
+        # the deck opens A3 at gain 10 only
+        gains = (10,) if name == "a3" else (2, 4, 7, 10)
+        for k in (scale.get(gain, 1.0) for gain in gains):
             amplifier = lambda f: a0 * k / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
             if name == "a3":
                 # OUT's 10 pF, plus the 2 pF sampling capacitor when connected

@@ -1,7 +1,7 @@
 # KAKIA
 
 KAKIA is a micropower three-op-amp instrumentation amplifier, a hard macro for a microcontroller's
-bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C on about 8.2 uA, with gains
+bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C on about 9.7 uA, with gains
 of 2, 4, 7 and 10 set by Kelvin taps on an rhigh string, and its offset is trimmed in production by two
 binary current DACs and a fixed five-reading procedure that a tester runs (trim/).
 
@@ -21,15 +21,16 @@ binary current DACs and a fixed five-reading procedure that a tester runs (trim/
 
 OUT - VREF = G (INP - INN), G = 280 / (units between the two closed taps).
 
-| cell | file | function |
-|---|---|---|
-| opamp | cells/opamp.sp | two-stage Miller op-amp, self-cascoded pMOS pair, weak-inversion stage two; A1, A2, A3 |
-| gain_string | cells/gain_string.sp | 280 rhigh units with Kelvin taps and 1.0 pF common-mode bypass (written by cells/gain_string.py) |
-| diff_res | cells/diff_res.sp | R2a, R3a, R2b, R3b of 2 MOhm as eight units each, Cf3 |
-| trim_dac6, trim_dac5 | cells/trim_dac6.sp, cells/trim_dac5.sp | weak-inversion unit DACs steering into A1's and A3's loads |
-| bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter |
-| ls_up | cells/ls_up.sp | DVDD to AVDD level shifter, true and complement |
-| kakia | cells/kakia.sp | the macro and its core, with estimated wire loads |
+| cell | file | function | view in the runs |
+|---|---|---|---|
+| opamp | cells/opamp.sp, layout/opamp.py | two-stage Miller op-amp, self-cascoded pMOS pair, weak-inversion stage two, Cc 2.0 pF and an rppd nulling resistor; A1, A2, A3 | extracted layout |
+| trim_dac6 | cells/trim_dac6.sp, layout/trim_dac6.py | A1's 6-bit weak-inversion unit DAC, steering into A1's load | extracted layout |
+| trim_dac5 | cells/trim_dac5.sp | A3's 5-bit DAC, same scheme | schematic |
+| gain_string | cells/gain_string.sp | 280 rhigh units with Kelvin taps and 1.0 pF common-mode bypass (written by cells/gain_string.py) | schematic |
+| diff_res | cells/diff_res.sp | R2a, R3a, R2b, R3b of 2 MOhm as eight units each, Cf3 | schematic |
+| bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter | schematic |
+| ls_up | cells/ls_up.sp | DVDD to AVDD level shifter, true and complement | schematic |
+| kakia | cells/kakia.sp | the macro and its core, with estimated loads of the routes between blocks | schematic |
 
 ## 2. Offset trim
 
@@ -42,9 +43,35 @@ more so that it cancels the whole gain-10 reading, A3's residual included. A fif
 result. The sequence never searches, so the test time is fixed, and it stops without setting a code when a
 reading is missing, not a number or more than 1.5 V from VREF, or when the measured step is not positive or
 more than a factor of 2 from nominal. `python3 -m trim.bench offset` runs it on the transistors under the
-sign-off command; tests/test_trim.py runs it against a fake part.
+sign-off command; tests/test_trim.py runs it against a fake part. Each reading is a DC operating point of
+the whole macro; after the first, Newton starts from the last reading's node voltages with the level
+shifters and DAC switches moved to the new pins, which cuts a reading on the extracted core from about
+30 s of gmin stepping to about 5 s.
 
-## 3. Results
+## 3. Layout
+
+The op-amp, drawn once and used as A1, A2 and A3, and A1's trim DAC are drawn by short klayout.db scripts
+with the kit's PCells (`make layout` writes build/gds/; no GDS is committed). Their pictures,
+doc/layout_opamp.png and doc/layout_trim_dac6.png, are written from the GDS by doc/layout_png.py
+(`make pictures`).
+
+- opamp: both halves of the self-cascoded pair split into four segments each, cross-coupled (B A A B over
+  A B B A) with dummies at every row end, in one n-well tied to TAIL; the mirror stacks interdigitated with
+  dummies; XM6, the mirror and a strip of substrate ties across their middle inside a ring of ties; the
+  tail amid the five copies of XM7 in an n-well on AVDD; Cc as one cmim with TRB on the top plate and Rz
+  as twelve straight rppd pieces.
+- trim_dac6: the 64 units of the reference diode and the 63 units of the bits in one 16 x 8 array of
+  equal 20 um / 10 um devices, each bit's units placed symmetrically about the array's centre (the diode on
+  a checkerboard), one filler unit and a ring of dummy units; the reference mirror and the twelve steering
+  switches below the array.
+
+Each drawn cell has its own configuration of kind analog (signoff/opamp.toml, signoff/trim_dac6.toml):
+the kit's KLayout DRC deck, LVS by Magic and netgen, and one row simulated on the extracted cell alone.
+Every bench of the whole amplifier in signoff/kakia.toml simulates both extracted netlists. The project's
+own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on both GDS files as the
+rules bench.
+
+## 4. Results
 
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
@@ -75,30 +102,40 @@ estimated wire loads (no layout yet).
 
 Every figure not met and every part not yet built is listed in signoff/pending, which CI prints.
 
-## 4. Commands
+## 5. Commands
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench of the whole amplifier at tt and prints its rows |
-| `make test` | the tests (pytest), the generated-netlist check and `signoff run signoff/kakia.toml`, whole |
+| `make` | draws the layouts, then runs every bench of the whole amplifier at tt and prints its rows |
+| `make layout` | writes build/gds/opamp.gds and build/gds/trim_dac6.gds from layout/ |
+| `make pictures` | writes doc/layout_opamp.png and doc/layout_trim_dac6.png from the GDS |
+| `make test` | the tests (pytest), the generated-netlist check, the layouts and `signoff run` on every configuration in signoff/, whole |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. The last three whole runs took 15 to 18 minutes
-on 8 cores.
+CI is `.ci/run`, which installs what it uses and calls `make test`. CI_TIME_SENTENCE
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
 limits in signoff/kakia.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While rows stand in signoff/pending the run ends with SIGNOFF OPEN.
+While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Three configurations are run:
 
-## 6. Repository
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/kakia.toml | models | every row of the specification and the project's own rows, on the whole amplifier with the extracted op-amp and trim_dac6 |
+| signoff/opamp.toml | analog | DRC, LVS and extraction of the op-amp; open-loop gain at rest of the extracted cell |
+| signoff/trim_dac6.toml | analog | DRC, LVS and extraction of trim_dac6; its worst DNL over ten samples |
+
+## 7. Repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file, with the reasons for its sizes beside the devices |
-| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers |
-| trim/ | the trim procedure, its instruments (ngspice and a fake) and the command benches |
-| signoff/ | configuration, locked limits and the pending list |
-| tests/ | pytest tests, their cases and the planted fault |
-| doc/ | design review and design failures |
+| layout/ | the layout scripts of the drawn cells and the LU.b and wide-metal measurement |
+| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers, conditions.inc the level-shifter check |
+| trim/ | the trim procedure, its instruments (ngspice and a fake), the command benches and the fallback count |
+| signoff/ | configurations, locked limits and the pending list |
+| crossings/ | the configuration and script of the crossing runs, outside CI |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review, design failures, the crossing figures and the layout pictures |
