@@ -107,11 +107,9 @@ foreach c1 32 63 0
   if $c1 eq 32
     let r2_unit_nv = onoise_n.xdut.xcore.xdif.xr2a1.nr1*1e9
     let string_unit_nv = onoise_n.xdut.xcore.xstr.xr140.nr1*1e9
-    let pair_a1_nv = onoise_n.xdut.xcore.xa1.xm1a.nsg13_hv_pmos*1e9
     echo "vn_mid_nv = $&vn"
     echo "r2_unit_out_nv = $&r2_unit_nv"
     echo "string_unit_out_nv = $&string_unit_nv"
-    echo "a1_pair_device_out_nv = $&pair_a1_nv"
   end
 end
 

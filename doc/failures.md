@@ -92,3 +92,15 @@ slow_cold for the same reason. Fix: Rz of 400 kOhm in rppd, which spreads 1.2 ti
 The first layout of the op-amp put its mirror rows and XM6 inside one ring of substrate ties, and
 the project's LU.b measurement found two N+ areas at 22.65 um from the nearest tie. Fix: a strip of ties
 across the middle of the nMOS block; the worst distance is now 12.85 um (rules bench).
+
+## 15. Noise bench lost on the extracted core
+The noise bench printed the share of one input-pair device by its schematic name. In the extracted op-amp
+that device is several segments with other names, so the line failed and voided every noise run of the
+first whole run on the extracted core. Fix: the bench prints only the shares of an R2 unit and a string
+unit, which stay schematic; the row that checks rhigh noise reads the former.
+
+## 16. Stability runs past their time limit on the extracted core
+On the extracted core each operating point took about 3000 iterations of gmin stepping, and pm, which
+solves one before each of its AC analyses, ran past the sign-off command's 30 minutes at tt and slow_cold.
+Fix: A3's loop is opened at gain 10 only, where its margin was lowest (it moved less than 0.2 degree over
+the four gains at tt and fast_hot), which removes a third of the runs, and the bench may take 90 minutes.
