@@ -31,8 +31,8 @@ The findings are listed by number.
        2 pF on FB; the pair rings on a common-mode step.
      - high
      - Equal cap_cmim from A1OUT to FB1 and A2OUT to FB2, sized on the stability bench at 1.0 pF
-       (0.6 pF gave 45 to 51 degrees at tt), with a 400 kOhm nulling resistor. Worst common-mode
-       margin 65 degrees (fast_hot).
+       (0.6 pF gave 45 to 51 degrees at tt), with a 400 kOhm nulling resistor. Worst A1 margin
+       69.5 degrees (fast_hot, extracted core).
      - pm bench, rows phase_margin_a1 and phase_margin_a2
    * - DR2
      - A bench that opens one op-amp while the other stays closed measures only the differential half
@@ -77,15 +77,16 @@ The findings are listed by number.
    * - DR8
      - A strong-inversion second stage leaves A3 about 40 degrees into 12 pF.
      - high
-     - Second stage in weak inversion (gm2 48 uA/V at 2 uA), matched 0.5 pF across R3a and R3b, nulling
-       resistor 400 kOhm. A3 keeps 61 degrees at fast_hot.
+     - Second stage in weak inversion (gm2 60 uA/V at 2.5 uA since DR16), matched 0.5 pF across R3a and
+       R3b, nulling resistor 400 kOhm of rppd (DR21). A3 keeps 61.6 degrees at fast_hot on the
+       extracted core.
      - pm bench, row phase_margin_a3
    * - DR9
      - 90 dB of open-loop gain leaves too little loop gain at the swing ends.
      - medium
-     - Self-cascoded pair and load. 112 dB at tt and 116 dB at slow_cold at the worse swing end, but
-       95.8 dB at fast_hot; open after three attempts (doc/failures.md, item 10).
-     - opamp_ol bench, row opamp_gain (pending)
+     - Self-cascoded pair and load. The first cut kept 95.8 dB at fast_hot after three attempts; the
+       stage-two current of DR16 (2.5 uA) lifted it to 102.8 dB (doc/failures.md, item 10).
+     - opamp_ol bench, row opamp_gain
    * - DR10
      - The pMOS pair, its tail and mirror might leave saturation at common mode 1.8 V on AVDD 3.0 V,
        slow and cold.
@@ -137,21 +138,23 @@ The findings are listed by number.
      - high
      - The crossings were run (doc/crossings.md). The first cut gave 18.9 kHz at slow_hot and 19.4 kHz
        at ff, 3.0 V, 85 C, wcs. Cc went from 2.5 to 2.0 pF and stage two from 2.0 to 2.5 uA, which also
-       closed DR9 (102.0 dB at fast_hot, from 95.8). Supply current 9.74 uA at tt (schematic).
+       closed DR9 (102.8 dB at fast_hot, from 95.8). On the extracted core the bandwidth is 23.4 kHz
+       at slow_hot, 29.7 kHz at slow_cold, and the supply current 9.74 uA at tt.
      - row bandwidth; doc/crossings.md; doc/failures.md, item 12
    * - DR17
      - Noise ran only at mid codes, where the DAC reference's noise splits evenly between the loads.
      - medium
      - The noise bench runs at mid codes (32, 16), top codes (63, 31) and zero codes, and the row takes
-       the worst: 155 nV/rtHz at mid codes and 159 at either end at tt on the schematic.
+       the worst: 155 nV/rtHz at mid codes and 159 at either end at tt, 180 at fast_hot, on the
+       extracted core.
      - row noise; vn_mid_nv printed beside it
    * - DR18
      - After slewing, A3 overshoots and each sampler connection (0.42 V kick) recovers in about 8 us of
        the 20 us window, and nothing recorded how much of the window was left.
      - low
      - func prints the settling time of the sampled output to 1 mV after each of its 17 connections and
-       the worst, settle_worst_us (11.7 us at tt on the schematic, a connection that charges the
-       emptied 2 pF to VREF + 1 V).
+       the worst, settle_worst_us (11.8 us at tt and 13.6 us at slow_cold on the extracted core, a
+       connection that charges the emptied 2 pF to VREF + 1 V).
      - func, figure settle_worst_us at every corner (no row)
    * - DR19
      - The arithmetic in the decks' control sections (func's gain error and settling, dac's DNL, pm's
@@ -172,7 +175,7 @@ The findings are listed by number.
        fast_hot; a larger rhigh Rz or more Cf3 rescued fast_hot but gm1 Rz passed unity at wcs and
        -40 C (A3 16.7 to 48.4 degrees at slow_cold).
      - high
-     - Rz is 400 kOhm of rppd, which spreads 1.2 times: A3 62.9 degrees at fast_hot on the schematic,
-       bandwidth unchanged.
+     - Rz is 400 kOhm of rppd, which spreads 1.2 times: A3 62.9 degrees at fast_hot on the schematic
+       and 61.6 on the extracted core, bandwidth unchanged.
      - pm at every corner, row phase_margin_a3; doc/failures.md, item 13
 

@@ -448,3 +448,32 @@ def test_deck_starts_from_the_last_reading(tmp_path):
     assert ".nodeset v(xdut.xcore.g2h)=3.3\n" in deck
     assert ".nodeset v(xdut.xcore.g10h)=0\n" in deck
     assert deck.index(".nodeset") < deck.index(".control")
+
+
+class _ScriptedInstrument(NgspiceInstrument):
+    """ngspice stood in for by logs from tests/cases, one a run."""
+
+    def __init__(self, folder, logs):
+        super().__init__("h", "n", folder)
+        self.logs, self.decks = list(logs), []
+
+    def run(self, folder, deck):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.decks.append(deck)
+        (folder / "nodes.txt").write_text("avdd = 3.3\ndvdd = 1.2\nxdut.xcore.g10h = 1.7\nxdut.xcore.out = 1.6\n")
+        return (CASES / self.logs.pop(0)).read_text(), 0
+
+
+def test_fallback_is_solved_again_from_its_own_voltages(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_ok.txt"])
+    assert instrument.reading(10, 24, 19) == pytest.approx(-0.00284)
+    assert len(instrument.decks) == 2 and ".nodeset" not in instrument.decks[0]
+    # the second run starts from the fallback's voltages, the latch moved to its pin
+    assert ".nodeset v(xdut.xcore.g10h)=3.3\n" in instrument.decks[1]
+    assert ".nodeset v(xdut.xcore.out)=1.6\n" in instrument.decks[1]
+
+
+def test_fallback_twice_is_refused(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_fallback.txt"])
+    with pytest.raises(InstrumentError, match="transient fallback"):
+        instrument.reading(10, 24, 19)

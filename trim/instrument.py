@@ -176,8 +176,27 @@ class NgspiceInstrument:
         # 0.07 uV at the output (trim, tt sample 1, extracted core).
         self.count += 1
         folder = self.folder / f"reading{self.count:02d}_g{gain}_c{c1}_{c3}"
+        text, code = self.run(folder, self.deck(gain, c1, c3, common, differential))
+
+        # A cold start that only the transient fallback solved is solved once
+        # more by Newton from the fallback's node voltages, latches set from
+        # the pins; the reading then stands on a true DC operating point.
+        if fallbacks(text) and node_voltages(folder / NODES):
+            self.previous = node_voltages(folder / NODES)
+            folder = folder / "again"
+            text, code = self.run(folder, self.deck(gain, c1, c3, common, differential))
+
+        try:
+            value = interpret(text, code)
+        except InstrumentError as error:
+            raise InstrumentError(f"{error}; see {folder / 'ngspice.log'}") from None
+        self.previous = node_voltages(folder / NODES)
+        return value
+
+    def run(self, folder, deck):
+        """(log text, exit code) of ngspice on deck in folder."""
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(self.deck(gain, c1, c3, common, differential))
+        (folder / "deck.sp").write_text(deck)
 
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:
@@ -197,13 +216,7 @@ class NgspiceInstrument:
             raise InstrumentError(f"ngspice ran past {RUN_MINUTES} minutes; see {log}") from None
         except OSError as error:
             raise InstrumentError(f"ngspice did not start: {error}") from None
-
-        try:
-            value = interpret(log.read_text(errors="replace"), done.returncode)
-        except InstrumentError as error:
-            raise InstrumentError(f"{error}; see {log}") from None
-        self.previous = node_voltages(folder / NODES)
-        return value
+        return log.read_text(errors="replace"), done.returncode
 
 
 #------------------------------------------------------------------------------
