@@ -126,6 +126,7 @@ While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Three config
 | signoff/kakia.toml | models | every row of the specification and the project's own rows, on the whole amplifier with the extracted op-amp and trim_dac6 |
 | signoff/opamp.toml | analog | DRC, LVS and extraction of the op-amp; open-loop gain at rest of the extracted cell |
 | signoff/trim_dac6.toml | analog | DRC, LVS and extraction of trim_dac6; its worst DNL over ten samples |
+| signoff/kakia_hot.toml | models | the bandwidth at the two crossings hot with wcs passives, where the first cut missed it |
 
 ## 7. Repository
 
