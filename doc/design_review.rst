@@ -140,7 +140,8 @@ The findings are listed by number.
        at ff, 3.0 V, 85 C, wcs. Cc went from 2.5 to 2.0 pF and stage two from 2.0 to 2.5 uA, which also
        closed DR9 (102.8 dB at fast_hot, from 95.8). On the extracted core the bandwidth is 23.4 kHz
        at slow_hot, 29.7 kHz at slow_cold, and the supply current 9.74 uA at tt.
-     - row bandwidth; doc/crossings.md; doc/failures.md, item 12
+     - row bandwidth; row bandwidth_hot_wcs at both hot crossings with wcs passives (signoff/kakia_hot.toml,
+       23.4 kHz at slow_hot); doc/crossings.md; doc/failures.md, item 12
    * - DR17
      - Noise ran only at mid codes, where the DAC reference's noise splits evenly between the loads.
      - medium

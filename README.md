@@ -75,32 +75,42 @@ rules bench.
 
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
-passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run
-signoff/kakia.toml` inside `.ci/run` on a clean clone, 2026-12-25, on the transistor schematic with
-estimated wire loads (no layout yet).
+passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
+`.ci/run` on a clean clone of commit 157cb33, 2026-12-25. Source "extracted core" means the whole
+amplifier with A1, A2, A3 and trim_dac6 extracted from their layouts and the other cells as schematics;
+"extracted cell" means the drawn cell alone.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| supply_current | ≤ 12 uA | 8.23 uA | tt |
-| offset_trimmed | ±200 uV | -93.0 uV | fast_hot, sample 5 |
-| offset_untrimmed (printed) | none | -2892 uV | tt |
-| gain_error | ±0.5 % | -0.288 % | fast_hot, sample 6 |
-| bandwidth | ≥ 20 kHz | 23.6 kHz | slow_cold |
-| cmrr | ≥ 66 dB | 73.2 dB | tt, sample 10 |
-| noise at 1 kHz | ≤ 200 nV/rtHz | 175 nV/rtHz | fast_hot |
-| phase_margin_a1 | ≥ 55 deg | 65.0 deg | fast_hot |
-| phase_margin_a2 | ≥ 55 deg | 69.6 deg | fast_hot |
-| phase_margin_a3 | ≥ 55 deg | 61.1 deg | fast_hot |
-| offset_drift (stretch) | ±300 uV | 1027 uV, missed | fast_hot, sample 9 |
-| function_typical, function | ±1 % | -0.032 % | fast_hot |
-| dac_dnl (own) | ≤ 0.3 step | 0.223 step | slow_cold, sample 5 |
-| opamp_gain (own) | ≥ 100 dB | 95.8 dB, missed | fast_hot |
-| level_shifter (own) | 0 errors | 0 | every corner |
-| gain_error_cm_low, _high (own) | ±0.5 % | -0.288 % | fast_hot, sample 6 |
-| rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot |
-| model_agreement, logic rows | | not built | |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| supply_current | ≤ 12 uA | 9.74 uA | tt | extracted core |
+| offset_trimmed | ±200 uV | -99.5 uV | fast_hot, sample 2 | extracted core |
+| offset_untrimmed (printed) | none | 1763 uV | fast_hot, sample 8 | extracted core |
+| gain_error | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
+| bandwidth | ≥ 20 kHz | 29.7 kHz | slow_cold | extracted core |
+| cmrr | ≥ 66 dB | 70.9 dB | fast_hot, sample 9 | extracted core |
+| noise at 1 kHz | ≤ 200 nV/rtHz | 179.8 nV/rtHz | fast_hot, code ends | extracted core |
+| phase_margin_a1 | ≥ 55 deg | 69.5 deg | fast_hot | extracted core |
+| phase_margin_a2 | ≥ 55 deg | 75.5 deg | fast_hot | extracted core |
+| phase_margin_a3 | ≥ 55 deg | 61.6 deg | fast_hot | extracted core |
+| offset_drift (stretch) | ±300 uV | -423 uV, missed (5 of 30) | fast_hot, sample 8 | extracted core |
+| function_typical, function | ±1 % | 0.0148 % | fast_hot | extracted core |
+| dac_dnl (own) | ≤ 0.3 step | 0.135 step | slow_cold, sample 10 | extracted core |
+| opamp_gain (own) | ≥ 100 dB | 102.8 dB | fast_hot | extracted core |
+| level_shifter (own) | 0 errors | 0 | every corner | schematic cell |
+| gain_error_cm_low, _high (own) | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
+| rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot | extracted core |
+| ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0015 dB, 0, 0 | every corner | extracted core |
+| bandwidth_hot_wcs (own) | ≥ 20 kHz | 23.4 kHz | slow_hot | extracted core |
+| layout_lub, layout_wide_metal (own) | 0 | 0, 0 (worst tie distance 13.0 um) | both drawn cells | drawn GDS |
+| opamp_gain_rest (own) | ≥ 100 dB | 110.0 dB | fast_hot | extracted cell |
+| dac_dnl_drawn (own) | ≤ 0.3 step | 0.135 step | slow_cold, sample 10 | extracted cell |
+| DRC, LVS of opamp and trim_dac6 | 0 errors, match | 0, match |  | drawn GDS |
+| model_agreement, logic rows |  | not built |  |  |
 
-Every figure not met and every part not yet built is listed in signoff/pending, which CI prints.
+Every figure not met and every part not yet built is listed in signoff/pending, which CI prints. The
+crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core): the worst bandwidth is
+23.4 kHz (slow_hot), the worst noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees
+(ff, 3.0 V, 85 C, bcs).
 
 ## 5. Commands
 
@@ -112,7 +122,10 @@ Every figure not met and every part not yet built is listed in signoff/pending, 
 | `make test` | the tests (pytest), the generated-netlist check, the layouts and `signoff run` on every configuration in signoff/, whole |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. CI_TIME_SENTENCE
+CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
+commit 157cb33 with an empty HOME, took 55 minutes on 8 cores, against an aim of 30. The stability bench at
+slow_cold alone took about 50 minutes: on the extracted core every operating point needs some 3000
+iterations of gmin stepping, and pm solves one before each of its 60 AC analyses.
 
 ## 6. Sign-off
 

@@ -104,3 +104,12 @@ On the extracted core each operating point took about 3000 iterations of gmin st
 solves one before each of its AC analyses, ran past the sign-off command's 30 minutes at tt and slow_cold.
 Fix: A3's loop is opened at gain 10 only, where its margin was lowest (it moved less than 0.2 degree over
 the four gains at tt and fast_hot), which removes a third of the runs, and the bench may take 90 minutes.
+
+## 17. First trim reading at ss, -40 C with bcs passives (not mended)
+At the crossing of slow transistors, AVDD 3.0 V, -40 C and bcs passives, one of two mismatch draws
+(sample 2) stopped the trim before any code was set: its first reading, a cold start at gain 2 and mid
+codes, failed dynamic and true gmin stepping and source stepping, and only ngspice's transient fallback
+reached an operating point, also when solved once more from that fallback's node voltages (trim,
+doc/crossings.md). The fallback is refused because it can stand on an unsettled point; in drift at
+slow_cold it read +202 mV where the true DC point reads -3.4 mV. The case stays open in signoff/pending
+until the operating point of the extracted core converges there.
