@@ -242,6 +242,18 @@ def tap_ring(pcell, x1, y1, x2, y2, net, middles=()):
         to_trunk(net, x1 + 1.0, y)
 
 
+def ringed_rows(kind, pcell, net, y_ring, lower, upper):
+    """Two groups of rows in a ring of taps on net, with a strip of taps
+    between them, from y_ring up; returns the ring's top and right edge."""
+    lower_top, lower_right = stack_rows(kind, x_rows, y_ring + TAP_WIDTH + 1.0, lower)
+    middle = lower_top + 1.0
+    upper_top, upper_right = stack_rows(kind, x_rows, middle + TAP_WIDTH + 1.0, upper)
+    ring_top = upper_top + 1.0 + TAP_WIDTH
+    ring_right = max(lower_right, upper_right) + 2.0 + TAP_WIDTH
+    tap_ring(pcell, x_ring, y_ring, ring_right, ring_top, net, middles=[middle])
+    return ring_top, ring_right
+
+
 #------------------------------------------------------------------------------
 # Segment order
 #------------------------------------------------------------------------------
@@ -323,26 +335,14 @@ x_rows = x_ring + TAP_WIDTH + 2.0
 # A strip of ties across the middle keeps the centre of the mirror rows
 # within the 20 um of LU.b; the ring alone left them 22.7 um away.
 y_ring = 0.0
-y_rows = y_ring + TAP_WIDTH + 1.0
-lower_n_top, lower_n_right = stack_rows("n", x_rows, y_rows, nmos_rows[:2])
-n_middle = lower_n_top + 1.0
-nmos_top, upper_n_right = stack_rows("n", x_rows, n_middle + TAP_WIDTH + 1.0, nmos_rows[2:])
-ring_top = nmos_top + 1.0 + TAP_WIDTH
-ring_right = max(lower_n_right, upper_n_right) + 2.0 + TAP_WIDTH
-tap_ring("ptap1", x_ring, y_ring, ring_right, ring_top, "AVSS", middles=[n_middle])
+ring_top, ring_right = ringed_rows("n", "ptap1", "AVSS", y_ring, nmos_rows[:2], nmos_rows[2:])
 
 #------------------------------------------------------------------------------
 # Input pair: one n-well on TAIL
 #------------------------------------------------------------------------------
 well_bottom = ring_top + WELL_MARGIN + 1.0
 pair_ring_bottom = well_bottom + WELL_MARGIN
-y_pair = pair_ring_bottom + TAP_WIDTH + 1.0
-lower_top, lower_right = stack_rows("p", x_rows, y_pair, pair[:2])
-middle = lower_top + 1.0
-upper_top, upper_right = stack_rows("p", x_rows, middle + TAP_WIDTH + 1.0, pair[2:])
-pair_ring_top = upper_top + 1.0 + TAP_WIDTH
-pair_right = max(lower_right, upper_right) + 2.0 + TAP_WIDTH
-tap_ring("ntap1", x_ring, pair_ring_bottom, pair_right, pair_ring_top, "TAIL", middles=[middle])
+pair_ring_top, pair_right = ringed_rows("p", "ntap1", "TAIL", pair_ring_bottom, pair[:2], pair[2:])
 rect("NWell", x_ring - WELL_MARGIN, well_bottom, pair_right + WELL_MARGIN, pair_ring_top + WELL_MARGIN)
 
 #------------------------------------------------------------------------------
