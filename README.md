@@ -76,7 +76,7 @@ rules bench.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
-`.ci/run` on a clean clone of commit 157cb33, 2026-12-25. Source "extracted core" means the whole
+`.ci/run` on a clean clone of commit 4d3fb7c, 2026-12-25. Source "extracted core" means the whole
 amplifier with A1, A2, A3 and trim_dac6 extracted from their layouts and the other cells as schematics;
 "extracted cell" means the drawn cell alone.
 
@@ -123,9 +123,10 @@ crossings of the ranges are in doc/crossings.md (outside CI, on the extracted co
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 157cb33 with an empty HOME, took 55 minutes on 8 cores, against an aim of 30. The stability bench at
-slow_cold alone took about 50 minutes: on the extracted core every operating point needs some 3000
-iterations of gmin stepping, and pm solves one before each of its 60 AC analyses.
+commit 4d3fb7c with an empty HOME, took 42 minutes on 8 cores, against an aim of 30 (the run before it,
+of commit 157cb33, took 55). The stability bench at slow_cold is the longest single run, 28 minutes: on
+the extracted core every operating point needs some 3000 iterations of gmin stepping, and pm solves one
+before each of its 60 AC analyses.
 
 ## 6. Sign-off
 
