@@ -7,13 +7,14 @@ TYPICAL  := iq func ac noise pm opamp_ol dac ls trim gainerr cmrr rules
 DRAWN    := opamp trim_dac6
 GDS      := $(DRAWN:%=build/gds/%.gds)
 PYTHON   := python3
+RUN      ?= the last sign-off run in build/signoff
 
-.PHONY: typical test pytest generated layout signoff crossings pictures clean
+.PHONY: typical test pytest generated layout signoff crossings pictures curves characteristics clean
 
 #------------------------------------------------------------------------------
 # Whole amplifier at typical
 #------------------------------------------------------------------------------
-typical: layout
+typical: layout cosim
 	@for bench in $(TYPICAL); do \
 	    signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -36,7 +37,7 @@ pictures: $(GDS)
 #------------------------------------------------------------------------------
 test: pytest generated layout signoff
 
-pytest:
+pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
 # cells/gain_string.sp is written by cells/gain_string.py and must match it
@@ -44,7 +45,7 @@ generated:
 	$(PYTHON) cells/gain_string.py | diff -u cells/gain_string.sp -
 
 # Every configuration runs whole, even after one has failed.
-signoff: layout
+signoff: layout cosim
 	@cat signoff/pending
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -54,11 +55,56 @@ signoff: layout
 	exit $$status
 
 #------------------------------------------------------------------------------
+# Model and its yield
+#------------------------------------------------------------------------------
+.PHONY: model yield
+
+model: build/model/kakia.osdi
+
+build/model/kakia.osdi: model/kakia.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# outside CI: the trim on the model over mismatch draws, into doc/yield.md
+yield: model
+	$(PYTHON) -m model.yield
+
+#------------------------------------------------------------------------------
+# Control logic
+#------------------------------------------------------------------------------
+.PHONY: logic flow cosim
+
+COSIM := build/logic/kakia_ctrl_cosim.vvp
+
+logic:
+	$(PYTHON) tb/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# kakia_ctrl for d_cosim in the func bench. The wrapper goes first because
+# it carries the timescale.
+cosim: $(COSIM)
+
+$(COSIM): tb/kakia_ctrl_cosim.sv rtl/kakia_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s kakia_ctrl_cosim -o $@ $^
+
+#------------------------------------------------------------------------------
 # Outside CI
 #------------------------------------------------------------------------------
 # block benches at the crossings of the ranges, into doc/crossings.md
 crossings: layout
 	$(PYTHON) crossings/run.py
+
+# datasheet curves from the decks in doc/curves/, the last sign-off run's
+# trim rows and the yield (needs matplotlib)
+curves: layout
+	$(PYTHON) doc/curves.py --run "$(RUN)"
+
+# datasheet characteristics from the last sign-off runs
+characteristics:
+	$(PYTHON) doc/characteristics.py "$(RUN)" build/signoff/kakia build/signoff/kakia_hot
 
 clean:
 	rm -rf build

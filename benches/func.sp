@@ -32,30 +32,72 @@ RINN   BN    INN   1k
 RVREF  CM    VREF  1k
 
 *------------------------------------------------------------------------------
-* Gain and trim pins
+* Control logic
 *------------------------------------------------------------------------------
-* Each new gain is closed 1 us before the old one opens (make before break).
-VG2    DG2   0     pwl(0 {dvdd} 501u {dvdd} 502u 0)
-VG4    DG4   0     pwl(0 0 500u 0 501u {dvdd} 901u {dvdd} 902u 0)
-VG7    DG7   0     pwl(0 0 900u 0 901u {dvdd} 1301u {dvdd} 1302u 0)
-VG10   DG10  0     pwl(0 0 1300u 0 1301u {dvdd})
+* kakia_ctrl in Icarus sets the gain and trim pins. Reset holds gain 2 and
+* mid codes (A1 32, A3 16) from the start. The bus clock (20 MHz) runs in
+* bursts of eight cycles, as the microcontroller gates it between writes,
+* and each burst's third edge (500, 900 and 1300 us) loads the next gain,
+* which closes 50 ns before the old one opens.
+VCLK1  CLK   CLK2  pulse(0 {dvdd}  499.9u 5n 5n 20n 50n 8)
+VCLK2  CLK2  CLK3  pulse(0 {dvdd}  899.9u 5n 5n 20n 50n 8)
+VCLK3  CLK3  0     pulse(0 {dvdd} 1299.9u 5n 5n 20n 50n 8)
+VRSTN  RSTN  0     pwl(0 0 0.5u 0 0.505u {dvdd})
+VLOAD  LOAD  0     pwl(0 0  499.98u 0  499.985u {dvdd}  500.03u {dvdd}  500.035u 0
++                            899.98u 0  899.985u {dvdd}  900.03u {dvdd}  900.035u 0
++                           1299.98u 0 1299.985u {dvdd} 1300.03u {dvdd} 1300.035u 0)
+VGAIN1 GAIN1 0     pwl(0 0  899.98u 0  899.985u {dvdd})
+VGAIN0 GAIN0 0     pwl(0 0  499.98u 0  499.985u {dvdd}  899.98u {dvdd}  899.985u 0
++                           1299.98u 0 1299.985u {dvdd})
+
+* inputs: clk rst_n load gain[1:0] t1[5:0] t3[4:0], codes tied to 32 and 16
+AIN    [CLK   RSTN  LOAD  GAIN1 GAIN0 DVDD  0     0     0     0     0
++       DVDD  0     0     0     0]
++      [dclk  drstn dload dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
++       dc34  dc33  dc32  dc31  dc30]  logic_in
+* One threshold: an unknown level between two would give Icarus a rising
+* edge at 0 to x and another at x to 1.
+.model logic_in  adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
+
+* d_cosim holds every output at 0 until after the operating point, so gain
+* 2 crosses inverted (see the wrapper), and the codes start at 0 and reach
+* mid-code some 20 ns into the run.
+ACTRL  [dclk  drstn dload dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
++       dc34  dc33  dc32  dc31  dc30]
++      [~qg2  qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
++       qt34  qt33  qt32  qt31  qt30]  kakia_ctrl
+* Outputs follow their clock edge by 10 ns. With d_cosim's default of 1 ns,
+* ngspice's steps overran the outputs' times, and the steps cut back behind
+* Icarus' time printed a time reversal error, which voids the run.
+.model kakia_ctrl d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/logic/kakia_ctrl_cosim.vvp"]
+
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, which
+* made this run 40% longer for the same figures, so keep it at 7.
+.option xtrtol=7
+
+* DVDD-level pins through 1 kOhm, 10 ns edges. Digital nets take names of
+* their own (q...): XSPICE shares one name space with the analog nodes, and a
+* digital dg2 would be the analog DG2.
+AOUT   [qg2   qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
++       qt34  qt33  qt32  qt31  qt30]
++      [DG2   DG4   DG7   DG10  DT15  DT14  DT13  DT12  DT11  DT10
++       DT34  DT33  DT32  DT31  DT30]  logic_out
+.model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=10n t_fall=10n
 RG2    DG2   G2    1k
 RG4    DG4   G4    1k
 RG7    DG7   G7    1k
 RG10   DG10  G10   1k
-
-* mid codes (A1 32, A3 16)
-XT15   T1_5  dpin  end=1
-XT14   T1_4  dpin  end=0
-XT13   T1_3  dpin  end=0
-XT12   T1_2  dpin  end=0
-XT11   T1_1  dpin  end=0
-XT10   T1_0  dpin  end=0
-XT34   T3_4  dpin  end=1
-XT33   T3_3  dpin  end=0
-XT32   T3_2  dpin  end=0
-XT31   T3_1  dpin  end=0
-XT30   T3_0  dpin  end=0
+RT15   DT15  T1_5  1k
+RT14   DT14  T1_4  1k
+RT13   DT13  T1_3  1k
+RT12   DT12  T1_2  1k
+RT11   DT11  T1_1  1k
+RT10   DT10  T1_0  1k
+RT34   DT34  T3_4  1k
+RT33   DT33  T3_3  1k
+RT32   DT32  T3_2  1k
+RT31   DT31  T3_1  1k
+RT30   DT30  T3_0  1k
 
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
@@ -82,9 +124,23 @@ RRST   DRST  RST   100
 
 .control
 set num_threads=1
-save v(smp) v(inp) v(inn)
+save v(smp) v(inp) v(inn) v(avdd)
+save v(xdut.xcore.g2h) v(xdut.xcore.g4h) v(xdut.xcore.g7h) v(xdut.xcore.g10h)
 tran 0.2u 1700u
 let vdiff = v(inp) - v(inn)
+
+* tap switches at AVDD level: time with no tap closed, and with two
+let half = v(avdd)/2
+let closed = (v(xdut.xcore.g2h) gt half) + (v(xdut.xcore.g4h) gt half)
+let closed = closed + (v(xdut.xcore.g7h) gt half) + (v(xdut.xcore.g10h) gt half)
+let none = closed eq 0
+let several = closed gt 1
+meas tran none_s integ none from=0 to=1700u
+meas tran several_s integ several from=0 to=1700u
+let taps_open_ns = none_s*1e9
+let taps_overlap_ns = several_s*1e9
+echo "taps_open_ns = $&taps_open_ns"
+echo "taps_overlap_ns = $&taps_overlap_ns"
 
 * sampled output and input at the end of each sample window
 meas tran sp2  find v(smp) at=279.9u

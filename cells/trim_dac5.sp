@@ -8,11 +8,14 @@
 * Reference
 *------------------------------------------------------------------------------
 * 28 nA from VBP (W/L 0.22 against the diode's 4), turned round by an nMOS
-* mirror into the units' own diode. Its mismatch scales every step alike,
-* and the trim procedure measures the step.
-XMR    NR     VBP    AVDD   AVDD   sg13_hv_pmos  w=2u   l=9u
-XMN1   NR     NR     AVSS   AVSS   sg13_hv_nmos  w=10u  l=10u
-XMN2   VBD    NR     AVSS   AVSS   sg13_hv_nmos  w=10u  l=10u
+* mirror into the units' own diode. Its mismatch scales every step alike.
+* The mirror is long to keep the step near its nominal value: XMN1/XMN2 at
+* 4u/60u sit in moderate inversion and XMR at 4u/18u has four times the
+* area it had at 2u/9u. The same mirror in A1's DAC cut the sample-to-
+* sample sigma of A1's step at tt from 4.4 % to 2.3 %.
+XMR    NR     VBP    AVDD   AVDD   sg13_hv_pmos  w=4u   l=18u
+XMN1   NR     NR     AVSS   AVSS   sg13_hv_nmos  w=4u   l=60u
+XMN2   VBD    NR     AVSS   AVSS   sg13_hv_nmos  w=4u   l=60u
 * 32 unit copies as diode, so Iu = 28 nA / 32 = 0.88 nA
 XMD    VBD    VBD    AVDD   AVDD   sg13_hv_pmos  w=20u  l=10u  m=32
 

@@ -7,7 +7,7 @@ KAKIA design review
 The plan of KAKIA was reviewed before any circuit was drawn, and its findings DR1 to DR11 were folded into
 the plan. A second reading of the plan and the specification added DR12 and DR13, and a review of the first
 cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were found while those were
-mended. The table below keeps each finding with its failing case, its severity, the fix that went into
+mended, and DR22 and DR23 while the control logic and the model were built. The table below keeps each finding with its failing case, its severity, the fix that went into
 the design (or the reason for none) and the test or run that would fail if it came back. Figures come
 from ``signoff run signoff/kakia.toml`` of 2026-12-25, with the op-amp and trim_dac6 extracted from their
 layouts, unless a row says otherwise.
@@ -179,4 +179,21 @@ The findings are listed by number.
      - Rz is 400 kOhm of rppd, which spreads 1.2 times: A3 62.9 degrees at fast_hot on the schematic
        and 61.6 on the extracted core, bandwidth unchanged.
      - pm at every corner, row phase_margin_a3; doc/failures.md, item 13
-
+   * - DR22
+     - kakia_ctrl keeps both taps closed for one clock, 50 ns at the 20 MHz bus clock, but each tap
+       switch follows its level shifter, which takes up to 42 ns (ls bench, slow_hot crossing). A
+       shifter that opens faster than the other closes could leave the loops without a closed tap.
+     - medium
+     - None needed at 20 MHz: in func, at AVDD level, the taps overlap 39 ns at each change at tt and
+       no instant has no tap closed. A faster bus clock would need more than one overlap clock.
+     - func through kakia_ctrl (d_cosim), row gain_change_taps at every corner
+   * - DR23
+     - The model took its DAC steps from nominal block runs. A1's step varies 4.4 % (sigma) from
+       sample to sample, so at 12 codes from mid the model missed the transistors by 68 uV (40 uV
+       allowed).
+     - high
+     - A longer DAC reference mirror halved the spread (2.3 %), and the blocks are run under the
+       sample's own draw: their deck keeps kakia_core's order, so ngspice gives them the macro's draw.
+       Worst error 9.7 uV at tt.
+     - model bench, row model_agreement, which stops if the blocks' vOS2 - vOS1 lies more than 50 uV
+       from the readings'; doc/failures.md, item 18

@@ -234,43 +234,48 @@ pin("Metal2", "TRB", ARRAY_X - 1.0, TRB_Y - 0.3, BUS_RIGHT, TRB_Y + 0.3)
 # substrate tie. XMR sits above them in a well of its own.
 REF_X = 45.0
 MIRROR_Y = 6.0
-XMN2_X = REF_X + 12.68
+MN_W, MN_L = 4.0, 60.0
+MR_W, MR_L = 4.0, 18.0
+XMN2_X = REF_X + MN_L + 2.68
 XMR_Y = 20.0
 
-device("nmosHV", REF_X, MIRROR_Y, w="10u", l="10u", ng="1")
-device("nmosHV", XMN2_X, MIRROR_Y, w="10u", l="10u", ng="1")
+device("nmosHV", REF_X, MIRROR_Y, w=f"{MN_W:g}u", l=f"{MN_L:g}u", ng="1")
+device("nmosHV", XMN2_X, MIRROR_Y, w=f"{MN_W:g}u", l=f"{MN_L:g}u", ng="1")
 for x in (REF_X, XMN2_X):
-    rect("GatPoly", x + 0.34, MIRROR_Y + 10.1, x + 10.34, MIRROR_Y + 10.9)
-    gate_contacts(x + 0.8, x + 9.8, MIRROR_Y + GATE_Y)
+    rect("GatPoly", x + 0.34, MIRROR_Y + MN_W + 0.1, x + MN_L + 0.34, MIRROR_Y + MN_W + 0.9)
+    gate_contacts(x + 0.8, x + MN_L - 0.2, MIRROR_Y + MN_W + 0.6)
     rect("Metal1", x + 0.07, MIRROR_Y - 3.5, x + 0.23, MIRROR_Y + 0.1)
 
 # NR: both gates, XMN1's drain, XMR's drain
-rect("Metal1", REF_X + 0.6, MIRROR_Y + 10.4, XMN2_X + 10.2, MIRROR_Y + 10.8)
-rect("Metal1", REF_X + 10.45, MIRROR_Y + 9.9, REF_X + 10.61, MIRROR_Y + 10.8)
-rect("Metal1", REF_X + 9.45, MIRROR_Y + 10.4, REF_X + 9.61, XMR_Y + 0.1)
+rect("Metal1", REF_X + 0.6, MIRROR_Y + MN_W + 0.4, XMN2_X + MN_L + 0.2, MIRROR_Y + MN_W + 0.8)
+rect("Metal1", REF_X + MN_L + 0.45, MIRROR_Y + MN_W - 0.1, REF_X + MN_L + 0.61, MIRROR_Y + MN_W + 0.8)
+rect("Metal1", REF_X + MR_L + 0.45, MIRROR_Y + MN_W + 0.4, REF_X + MR_L + 0.61, XMR_Y + 0.1)
 
 # VBD: XMN2's drain
-stack(XMN2_X + 10.53, MIRROR_Y + 5.0)
-jog("VBD", XMN2_X + 10.53, MIRROR_Y + 5.0)
+stack(XMN2_X + MN_L + 0.53, MIRROR_Y + MN_W / 2)
+jog("VBD", XMN2_X + MN_L + 0.53, MIRROR_Y + MN_W / 2)
 
-# XMR with its well tie on the left
-device("pmosHV", REF_X, XMR_Y, w="2u", l="9u", ng="1")
+# XMR with a well tie at each end, since its 18 um would put the far end
+# of the P+ beyond LU.a's 20 um from a single tie
+device("pmosHV", REF_X, XMR_Y, w=f"{MR_W:g}u", l=f"{MR_L:g}u", ng="1")
 device("ntap1", REF_X - 2.5, XMR_Y, w="1u", l="2u")
+device("ntap1", REF_X + MR_L + 2.0, XMR_Y, w="1u", l="2u")
 rect("Metal1", REF_X - 2.0, XMR_Y + 0.8, REF_X + 0.23, XMR_Y + 1.2)
-rect("NWell", REF_X - 3.5, XMR_Y - 1.5, REF_X + 10.5, XMR_Y + 4.0)
-stack(REF_X - 2.0, XMR_Y + 1.0)
-jog("AVDD", REF_X - 2.0, XMR_Y + 1.0)
+rect("NWell", REF_X - 3.5, XMR_Y - 1.5, REF_X + MR_L + 4.0, XMR_Y + MR_W + 2.0)
+for x in (REF_X - 2.0, REF_X + MR_L + 2.5):
+    stack(x, XMR_Y + 1.0)
+    jog("AVDD", x, XMR_Y + 1.0)
 
 # VBP gate bar
-rect("GatPoly", REF_X + 0.34, XMR_Y + 2.1, REF_X + 9.34, XMR_Y + 2.9)
-gate_contacts(REF_X + 0.8, REF_X + 8.8, XMR_Y + 2.6)
-pin("Metal1", "VBP", REF_X + 0.6, XMR_Y + 2.4, REF_X + 9.0, XMR_Y + 2.8)
+rect("GatPoly", REF_X + 0.34, XMR_Y + MR_W + 0.1, REF_X + MR_L + 0.34, XMR_Y + MR_W + 0.9)
+gate_contacts(REF_X + 0.8, REF_X + MR_L - 0.2, XMR_Y + MR_W + 0.6)
+pin("Metal1", "VBP", REF_X + 0.6, XMR_Y + MR_W + 0.4, REF_X + MR_L, XMR_Y + MR_W + 0.8)
 
 #------------------------------------------------------------------------------
 # Substrate tie, trunks and ports
 #------------------------------------------------------------------------------
-device("ptap1", ARRAY_X - 1.0, 2.0, w=f"{XMN2_X + 12.0 - ARRAY_X:.2f}u", l="1u")
-pin("Metal1", "AVSS", ARRAY_X - 0.75, 2.08, XMN2_X + 10.75, 2.92)
+device("ptap1", ARRAY_X - 1.0, 2.0, w=f"{XMN2_X + MN_L + 2.0 - ARRAY_X:.2f}u", l="1u")
+pin("Metal1", "AVSS", ARRAY_X - 0.75, 2.08, XMN2_X + MN_L + 0.75, 2.92)
 
 for net, x in TRUNK_X.items():
     rect("Metal3", x - 0.5, JOG_Y[net] - 0.5, x + 0.5, ARRAY_TOP)

@@ -50,7 +50,17 @@ def simulate(folder, bench, fixtures, params):
     header += [f'.include "{CASES / name}"' for name in fixtures]
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text("\n".join(header + body) + "\n")
+    text = "\n".join(header + body) + "\n"
+
+    # Compiled logic for d_cosim is linked in by a short name, as the sign-off
+    # run does, because ngspice lowers the case of the path in sim_args.
+    for path in re.findall(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', text):
+        built = ROOT / path
+        assert built.is_file(), f"{path} is not built (make cosim)"
+        (folder / built.name).unlink(missing_ok=True)
+        (folder / built.name).symlink_to(built)
+        text = text.replace(f"$ROOT/{path}", f"./{built.name}")
+    (folder / "deck.sp").write_text(text)
     for name in ("rig.sp", "conditions.inc"):
         shutil.copy(ROOT / "benches" / name, folder)
     shutil.copy(KIT / ".spiceinit", folder)

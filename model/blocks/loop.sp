@@ -1,0 +1,144 @@
+* loop -- KAKIA's op-amps and trim DACs in their own loops at gain 10
+*------------------------------------------------------------------------------
+* loop.sp  --  offsets, trim bits, noise and current of the core
+*------------------------------------------------------------------------------
+* model/params.py puts the corner's header and the cells' netlist after the
+* title line. The blocks are joined as in cells/kakia.sp, with sources in
+* place of the level shifters.
+
+*------------------------------------------------------------------------------
+* Supplies, bias and inputs
+*------------------------------------------------------------------------------
+* VPIN reads the bias pin's current, which is not the macro's own
+VAVDD  AVDD  0     {vdd}
+IBIAS  IBX   0     500n
+RBIAS  IBX   0     1g
+VPIN   IBIAS IBX   0
+XBIAS  AVDD  0     IBIAS VBP   bias
+
+* INN and VREF on CM, INP on VD above it
+VCM    CM    0     {vdd/2}
+VD     INP   CM    dc 0 ac 1
+
+*------------------------------------------------------------------------------
+* Input stage, gain 10
+*------------------------------------------------------------------------------
+XA1    AVDD  0     VBP   CM    FB1   A1OUT TR1A  TR1B  opamp
+XA2    AVDD  0     VBP   INP   FB2   A2OUT TR2A  TR2B  opamp
+XSTR   A1OUT A2OUT FB1   FB2   0     0     0     AVDD  AVDD  AVDD  AVDD  0
++      AVDD  0     gain_string
+
+*------------------------------------------------------------------------------
+* Difference amplifier
+*------------------------------------------------------------------------------
+XA3    AVDD  0     VBP   INP3  INN3  OUT   TR3A  TR3B  opamp
+XDIF   A1OUT A2OUT INN3  INP3  OUT   CM    0     diff_res
+CL     OUT   0     10p
+
+*------------------------------------------------------------------------------
+* Sweep points
+*------------------------------------------------------------------------------
+* One DC sweep of VSEL walks the settings, each point starting Newton from
+* the last: a cold operating point of the extracted op-amps needs some
+* 12 s of gmin stepping, a warm one a few iterations.
+*   0        mid codes (A1 32, A3 16)
+*   1        mid codes, 1 uA into OUT
+*   2 to 7   A1 bit 0 to 5 switched away from mid code
+*   8 to 12  A3 bit 0 to 4 switched away from mid code
+VSEL   SEL   0     0
+BOUT   0     OUT   I = abs(v(SEL) - 1) < 0.5 ? 1u : 0
+
+*------------------------------------------------------------------------------
+* Trim DACs
+*------------------------------------------------------------------------------
+* A1's DAC is crossed as at the top level. steer drives a bit at its
+* mid-code level, inverted at its own sweep point.
+.subckt steer AVDD SEL T TB params: mid=0 point=0
+BT     T     0     V = v(AVDD) * (abs(v(SEL) - point) < 0.5 ? 1 - mid : mid)
+BB     TB    0     V = v(AVDD) - v(T)
+.ends steer
+
+XD1    AVDD  0     VBP   TR1B  TR1A
++      T15   T14   T13   T12   T11   T10   B15   B14   B13   B12   B11   B10
++      trim_dac6
+XD3    AVDD  0     VBP   TR3A  TR3B
++      T34   T33   T32   T31   T30   B34   B33   B32   B31   B30
++      trim_dac5
+
+XP10   AVDD  SEL   T10   B10   steer  mid=0  point=2
+XP11   AVDD  SEL   T11   B11   steer  mid=0  point=3
+XP12   AVDD  SEL   T12   B12   steer  mid=0  point=4
+XP13   AVDD  SEL   T13   B13   steer  mid=0  point=5
+XP14   AVDD  SEL   T14   B14   steer  mid=0  point=6
+XP15   AVDD  SEL   T15   B15   steer  mid=1  point=7
+XP30   AVDD  SEL   T30   B30   steer  mid=0  point=8
+XP31   AVDD  SEL   T31   B31   steer  mid=0  point=9
+XP32   AVDD  SEL   T32   B32   steer  mid=0  point=10
+XP33   AVDD  SEL   T33   B33   steer  mid=0  point=11
+XP34   AVDD  SEL   T34   B34   steer  mid=1  point=12
+
+*------------------------------------------------------------------------------
+* Level-shifter leakage
+*------------------------------------------------------------------------------
+* One shifter in each state, on supplies of their own
+VLSH   LSHA  0     {vdd}
+VLSL   LSLA  0     {vdd}
+VLSD   LSD   0     {dvdd}
+XLSH   LSD   LSHA  0     LSD   LSH   LSHB  ls_up
+XLSL   LSD   LSLA  0     0     LSL   LSLB  ls_up
+
+.control
+set num_threads=1
+* The header's reltol of 1e-4 let Newton stop up to 14 uV short on a
+* Kelvin tap after a step; the bit weights need it tighter.
+option reltol=1e-6 vntol=1e-9
+
+*------------------------------------------------------------------------------
+* Noise, mid codes
+*------------------------------------------------------------------------------
+* Run ahead of any save: after one, .noise finds no data to keep. At rest
+* no current flows in the string or in R2 and R3, so the rhigh resistors
+* add thermal noise only; their 1/f noise needs current.
+noise v(out,cm) vd dec 1 10 1k 1
+setplot noise1
+foreach point 0 1 2
+  let value = frequency[$point]
+  echo "noise_hz_$point = $&value"
+  let value = inoise_spectrum[$point]*1e9
+  echo "noise_nv_$point = $&value"
+end
+let value = onoise_n.xdif.xr2a1.nr1[2]*1e9
+echo "r2_unit_out_nv = $&value"
+
+*------------------------------------------------------------------------------
+* Settings
+*------------------------------------------------------------------------------
+save v(out) v(cm) v(inp) v(fb1) v(fb2) v(inp3) v(inn3) i(vavdd) i(vpin) i(vlsh) i(vlsl)
+dc vsel 0 12 1
+let points = length(v(out))
+if points = 13
+  * at mid codes
+  let vos1_uv = (v(cm) - v(fb1))*1e6
+  let vos2_uv = (v(inp) - v(fb2))*1e6
+  let vos3_uv = (v(inp3) - v(inn3))*1e6
+  let out_uv = (v(out) - v(cm))*1e6
+  let avdd_ua = -i(vavdd)*1e6
+  let bias_pin_ua = i(vpin)*1e6
+  let shifter_high_ua = -i(vlsh)*1e6
+  let shifter_low_ua = -i(vlsl)*1e6
+  foreach name vos1_uv vos2_uv vos3_uv out_uv avdd_ua bias_pin_ua shifter_high_ua shifter_low_ua
+    let value = {$name}[0]
+    echo "$name = $&value"
+  end
+
+  * output moves from mid codes, uV
+  let moved = out_uv - out_uv[0]
+  foreach point 1 2 3 4 5 6 7 8 9 10 11 12
+    let value = moved[$point]
+    echo "out_moved_$point = $&value"
+  end
+else
+  echo "error: the sweep stopped after $&points of 13 settings"
+end
+.endc
+.end

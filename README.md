@@ -3,7 +3,10 @@
 KAKIA is a micropower three-op-amp instrumentation amplifier, a hard macro for a microcontroller's
 bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C on about 9.7 uA, with gains
 of 2, 4, 7 and 10 set by Kelvin taps on an rhigh string, and its offset is trimmed in production by two
-binary current DACs and a fixed five-reading procedure that a tester runs (trim/).
+binary current DACs and a fixed five-reading procedure that a tester runs (trim/). A control block in
+the 1.2 V domain (rtl/kakia_ctrl.sv) loads the gain and both codes and changes gain without opening the
+input loops, and a Verilog-A model (model/kakia.va) stands for the macro in a user's simulation. The
+datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -31,6 +34,8 @@ OUT - VREF = G (INP - INN), G = 280 / (units between the two closed taps).
 | bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter | schematic |
 | ls_up | cells/ls_up.sp | DVDD to AVDD level shifter, true and complement | schematic |
 | kakia | cells/kakia.sp | the macro and its core, with estimated loads of the routes between blocks | schematic |
+| kakia_ctrl | rtl/kakia_ctrl.sv | gain and code register with make-before-break gain change, DVDD | Icarus (d_cosim in func), routed by ORFS |
+| kakia_model | model/kakia.va | behavioural model: offset equation, one pole, noise, supply current | OpenVAF in ngspice |
 
 ## 2. Offset trim
 
@@ -71,7 +76,24 @@ Every bench of the whole amplifier in signoff/kakia.toml simulates both extracte
 own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on both GDS files as the
 rules bench.
 
-## 4. Results
+## 4. Control logic and model
+
+kakia_ctrl stores the gain and both codes together on a load strobe and resets to gain 2 and mid codes.
+A gain change closes the new tap, keeps both closed for one clock and then opens the old one. Its
+self-checking Icarus testbench (tb/) compares it with a reference model over every gain pair and the code
+edges and checks that no output is X or Z after reset (the logic bench). flow/run.py takes it through
+the kit's stock OpenROAD flow on ihp-sg13g2 at a 20 MHz clock and times the routed result at the slow
+and fast Liberty corners with a 5 % derate (the flow bench). In the func bench the macro's gain and code
+pins are driven by kakia_ctrl itself, running in Icarus through ngspice's d_cosim, and the time with no
+tap closed at the switches is measured at every corner.
+
+kakia_model follows the offset equation of section 2 with one pole, white and 1/f input noise and the
+supply current. The model_params bench takes its parameters from block runs at each corner, and the
+model bench compares it with the transistors at the codes that the trim procedure sets on each sample.
+`make yield` runs the unchanged trim procedure on the model over 10,000 mismatch draws a corner and
+writes doc/yield.md. The datasheet gives both in full.
+
+## 5. Results
 
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
@@ -112,7 +134,7 @@ crossings of the ranges are in doc/crossings.md (outside CI, on the extracted co
 23.4 kHz (slow_hot), the worst noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees
 (ff, 3.0 V, 85 C, bcs).
 
-## 5. Commands
+## 6. Commands
 
 | command | what it does |
 |---|---|
@@ -121,6 +143,12 @@ crossings of the ranges are in doc/crossings.md (outside CI, on the extracted co
 | `make pictures` | writes doc/layout_opamp.png and doc/layout_trim_dac6.png from the GDS |
 | `make test` | the tests (pytest), the generated-netlist check, the layouts and `signoff run` on every configuration in signoff/, whole |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md |
+| `make logic`, `make flow` | the control logic's testbench; its ORFS flow and timing |
+| `make cosim` | compiles kakia_ctrl for d_cosim (build/logic/kakia_ctrl_cosim.vvp), which func needs |
+| `make model` | compiles model/kakia.va with OpenVAF into build/model/kakia.osdi |
+| `make yield` | outside CI: the trim on the model over mismatch draws, into doc/yield.md |
+| `make curves RUN=...` | outside CI (needs matplotlib): the datasheet's curves from the decks in doc/curves/, the last sign-off run and the yield |
+| `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
 commit 4d3fb7c with an empty HOME, took 42 minutes on 8 cores, against an aim of 30 (the run before it,
@@ -128,7 +156,7 @@ of commit 157cb33, took 55). The stability bench at slow_cold is the longest sin
 the extracted core every operating point needs some 3000 iterations of gmin stepping, and pm solves one
 before each of its 60 AC analyses.
 
-## 6. Sign-off
+## 7. Sign-off
 
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
@@ -142,7 +170,7 @@ While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Three config
 | signoff/trim_dac6.toml | analog | DRC, LVS and extraction of trim_dac6; its worst DNL over ten samples |
 | signoff/kakia_hot.toml | models | the bandwidth at the two crossings hot with wcs passives, where the first cut missed it |
 
-## 7. Repository
+## 8. Repository
 
 | folder | contents |
 |---|---|
@@ -153,4 +181,6 @@ While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Three config
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, the crossing figures and the layout pictures |
+| rtl/, tb/, flow/ | the control logic, its testbench and d_cosim wrapper, and its ORFS flow script |
+| model/ | the Verilog-A model, its block runs, its instrument for the trim procedure, the agreement bench and the yield |
+| doc/ | datasheet, design review, design failures, crossing figures, yield, curves and layout pictures, with the scripts that write them |

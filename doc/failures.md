@@ -113,3 +113,19 @@ reached an operating point, also when solved once more from that fallback's node
 doc/crossings.md). The fallback is refused because it can stand on an unsettled point; in drift at
 slow_cold it read +202 mV where the true DC point reads -3.4 mV. The case stays open in signoff/pending
 until the operating point of the extracted core converges there.
+
+## 18. Model against the transistors at the trimmed codes
+The model's first parameters came from nominal block runs at each corner, with only the offsets taken
+from the sample's mid-code readings. At tt, 3 of 10 samples then missed model_agreement's 40 uV (53.5,
+64.3 and 68.3 uV, model bench on the extracted core): A1's step varied 4.4 % (sigma) from sample to
+sample, and the model's nominal step put that times the code distance from mid straight into the
+comparison. A second attempt cut the spread at its source. The DAC reference mirror went from
+XMN1/XMN2 at 10u/10u and XMR at 2u/9u to 4u/60u and 4u/18u (trim_dac6 drawn again, DRC and LVS clean),
+and the spread fell to 2.3 %, but one sample of ten at tt still missed, at 42.5 uV. Schematic runs at
+tt with four times the area in any one of the reference mirror, the op-amp's tail, pair or mirror load,
+the bias diode, the DAC units or the switches moved the spread by 0.4 % at most, so no single device
+remains to enlarge. Fix: the blocks
+are run under the sample's own mismatch draw. The loop deck places them in kakia_core's order, so
+ngspice gives them the draw that they have inside the macro; the bench checks this by requiring the
+blocks' vOS2 - vOS1 to lie within 50 uV of the readings' (it lies within 2 uV), and the worst error at
+tt fell to 9.7 uV.

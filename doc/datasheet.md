@@ -1,0 +1,227 @@
+# KAKIA micropower instrumentation amplifier, IHP SG13G2
+
+## 1. Description
+
+KAKIA is a three-op-amp instrumentation amplifier hard macro for the bridge-sensor input of a
+microcontroller on IHP SG13G2. It runs from a single 3.0 to 3.6 V supply between -40 and 85 C on less
+than 10 uA. Its gain of 2, 4, 7 or 10 is set by Kelvin taps on one rhigh string, so no tap switch carries
+signal current, and its offset is trimmed in production by two binary current DACs that a fixed
+five-reading procedure sets. A small control block in the 1.2 V domain loads the gain and both trim codes
+together and changes gain without opening the input loops.
+
+Features:
+- Supply current 9.7 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
+- Input offset after trim within +-200 uV at every corner, from about +-1.8 mV before.
+- Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.3 % at gain 10.
+- Bandwidth of 30 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
+- Input noise of 155 nV/rtHz at 1 kHz, gain 10.
+- CMRR of at least 70 dB at gain 10 over a 0.8 to 1.8 V common mode.
+- A Verilog-A model (OpenVAF) with the same offset equation and parameters from block runs.
+
+## 2. Block diagram
+
+The macro is drawn below as it is built in cells/kakia.sp.
+
+```
+ INN ──► A1(+)   A1OUT ──┬──────────── R2a ──► A3(-) ◄── R3a ── OUT ──► 10 pF ∥ 2 pF sampled at 10 kHz
+   A1(-) ◄── FB1 ◄── TG ─┤ gain_string        A3(+) ◄── R3b ── VREF
+                         │ 280 rhigh units,   A3(+) ◄── R2b ── A2OUT
+                         │ taps ±70 ±35 ±20   A3 ◄══ trim_dac5 ◄══ T3[4:0]
+   A2(-) ◄── FB2 ◄── TG ─┤ ±14 from centre    A1 ◄══ trim_dac6 ◄══ T1[5:0]
+ INP ──► A2(+)   A2OUT ──┘                    R2 = R3 = 2 MΩ, Cf3 0.5 pF across R3a and R3b
+                 CfA 1.0 pF A1OUT→FB1 and A2OUT→FB2
+ IBIAS (500 nA pulled out) ──► bias ── VBP ──► every tail, stage-two load and DAC reference
+ kakia_ctrl (DVDD) ──► G2 G4 G7 G10, T1, T3 ──► 15 × ls_up ──► tap switches and DAC switches (AVDD)
+```
+
+The transfer is OUT - VREF = G (INP - INN), with G = 280 / (units between the two closed taps). A3 is a
+unity-gain difference amplifier (R3 = R2).
+
+## 3. Pins
+
+The analog macro `kakia` has the pins below; the control block `kakia_ctrl` drives its logic pins.
+
+| pin | type | description |
+|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V; AVSS is the substrate |
+| DVDD | supply | 1.08 to 1.32 V, logic levels of the control pins, leakage current only |
+| INP, INN | analog input | bridge outputs, common mode 0.8 to 1.8 V, MOS gates |
+| VREF | analog input | output reference, half supply, from a source of 1 kOhm or less |
+| OUT | analog output | VREF +-1 V into 10 pF plus a 2 pF load sampled at 10 kHz |
+| IBIAS | bias | 500 nA pulled out of the pin (a pMOS diode to AVDD inside) |
+| G2, G4, G7, G10 | DVDD logic | one-hot gain; two are high only during a gain change |
+| T1_5 .. T1_0 | DVDD logic | A1 trim code, binary, mid code 32 |
+| T3_4 .. T3_0 | DVDD logic | A3 trim code, binary, mid code 16 |
+
+The control block `kakia_ctrl` (rtl/kakia_ctrl.sv) has these ports. It runs on DVDD from the
+microcontroller's peripheral clock of up to 20 MHz.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | bus clock, 20 MHz at most |
+| rst_n | input | asynchronous reset, active low: gain 2, A1 code 32, A3 code 16 |
+| load | input | synchronous strobe: gain_in, t1_in and t3_in are stored together |
+| gain_in[1:0] | input | 0, 1, 2, 3 select gain 2, 4, 7, 10 |
+| t1_in[5:0], t3_in[4:0] | input | A1 and A3 trim codes |
+| g2, g4, g7, g10 | output | to the macro's gain pins, from flip-flops |
+| t1[5:0], t3[4:0] | output | to T1_5..T1_0 and T3_4..T3_0, from flip-flops |
+
+A load takes effect on the next rising edge. The codes change at once. A new gain closes its tap
+on that edge beside the old one, and the old tap opens one clock later, so the input loops never open
+and two taps are closed for exactly one clock. A load during that clock stores its codes at once and its
+gain for the clock after, which starts an overlap of its own. The level shifters switch within 42 ns
+at every corner and crossing (ls bench), so the 50 ns overlap at 20 MHz keeps a closed tap at the
+switches themselves; the func bench measures the time with no tap closed at AVDD level. Reset opens
+any other tap as it closes gain 2's and is meant for power-up, before any reading.
+
+## 4. Operating conditions
+
+The macro is specified over the conditions in this table.
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| IBIAS, pulled out of the pin | | 500 | | nA |
+| input common mode | 0.8 | AVDD/2 | 1.8 | V |
+| VREF | | AVDD/2 | | V |
+| output swing about VREF | -1 | | 1 | V |
+| load | | 10 + 2 sampled | | pF |
+| bridge source resistance, each arm | | 1 | | kOhm |
+
+Sign-off runs three corners. tt is typical transistors and passives at 3.3 V and 27 C. slow_cold is ss
+transistors with wcs passives at 3.0 V and -40 C. fast_hot is ff transistors with bcs passives at 3.6 V and
+85 C. DVDD is 1.2 V, 1.08 V and 1.32 V at the three. Ten fixed mismatch samples are drawn where a row has
+them. The crossings of the ranges that these corners do not reach are in doc/crossings.md.
+
+## 5. Electrical characteristics
+
+The table holds every row of the specification and the main rows of the design review, with the least,
+the typical (tt, median over samples) and the greatest figure over the corners and mismatch samples of
+one sign-off run. "Extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted from
+their layouts and the other cells as schematics.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## 6. Typical curves
+
+The curves are written by doc/curves.py (`make curves`) from the decks in doc/curves/ at tt on the
+extracted core, from the trim rows of a sign-off run and from `make yield`.
+
+Gain against frequency at the four settings, into 10 pF plus the 2 pF sampling capacitor:
+
+![gain](curve_gain.png)
+
+Input-referred noise density at gain 10 and mid codes:
+
+![noise](curve_noise.png)
+
+A +-1 V output step at gain 10, with the 2 pF capacitor connected for 20 us every 100 us and emptied
+in between, as an ADC's sampler does:
+
+![step](curve_step.png)
+
+Input offset at gain 10 before and after the trim procedure, per corner and mismatch sample:
+
+![offset](curve_offset.png)
+
+Trimmed offset over the model's mismatch draws at each corner (doc/yield.md):
+
+![yield](curve_yield.png)
+
+The drawn op-amp (143 x 141 um), used as A1, A2 and A3, and A1's trim DAC (238 x 273 um):
+
+![opamp](layout_opamp.png)
+![trim_dac6](layout_trim_dac6.png)
+
+## 7. Offset trim
+
+With the inputs shorted the output offset is
+
+    OUT - VREF = -(R3/R2)(1 + 2 R1/R_GAIN)(vOS2 - vOS1) - (1 + R3/R2) vOS3
+
+which with R3 = R2 is r(G) = -G d - 2 v3, where d = vOS2 - vOS1. A1's DAC moves d by 156.25 uV a code
+(nominal) and A3's DAC moves v3 by 312.5 uV a code, which is 62.5 uV at the amplifier input at gain 10.
+The procedure is a fixed sequence of five readings of OUT - VREF, never a search, so the test time is
+fixed. The tester shorts INP and INN at half supply, holds VREF at half supply and runs these steps.
+
+| step | gain | A1 code | A3 code | reading | use |
+|---|---|---|---|---|---|
+| 1 | 2 | 32 | 16 | r2 | with r10: d = (r2 - r10)/8, v3 = -(r2 + 2d)/2 |
+| 2 | 10 | 32 | 16 | r10 | untrimmed offset r10/10; both codes set from the nominal steps |
+| 3 | 10 | c1 | c3 | r_a | |
+| 4 | 10 | c1 +-8, toward mid-range | c3 | r_b | A1's real step s1 = (r_b - r_a)/(-10 x probe); c1 set once more to null r_b |
+| 5 | 10 | final c1 | c3 | r_v | trimmed offset r_v/10 |
+
+The procedure stops without setting a code when a reading is missing, not a number or more than 1.5 V
+from VREF, or when the measured step is not positive or more than a factor of 2 from nominal. The trim/
+package holds it (trim/procedure.py) with its instruments: the transistors through ngspice, the model, and
+a fake part for the tests. Each reading is a DC value of OUT, so the test time is five settlings and
+five conversions of the tester; the settling after a code change was not simulated.
+
+A large code drifts with temperature, because the DAC's current does not track gm1. The stretch row of
+the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is missed (section 11).
+
+## 8. Behavioural model
+
+model/kakia.va is a Verilog-A model of the macro, module `kakia_model`, compiled by OpenVAF
+(`make model`) for ngspice. It has the macro's analog pins (AVDD, AVSS, INP, INN, VREF, OUT, IBIAS) and
+takes the gain setting and both codes as parameters. Its output follows the offset equation of
+section 7:
+
+    OUT - VREF = G (INP - INN + vn) - G (vOS12 + S1(c1)) - (1 + R3/R2)(vOS3 + S3(c3))
+
+through one pole at gbw/G and an output resistance, where S1 and S3 sum each DAC's bit weights from its
+mid code and vn is white input noise with a 1/f corner. It draws iq from AVDD. The model is
+continuous-time only, because OpenVAF is.
+
+The parameters in this table come from block runs at each corner (`model_params`, which runs the
+op-amp open loop, the string and difference resistors, and the three op-amps with both DACs in their
+loops at gain 10).
+
+<!-- model parameters: begin -->
+<!-- model parameters: end -->
+
+The model_agreement row compares the model with the transistors at equal corner, sample and codes:
+the trim procedure runs on the extracted core, the model takes that sample's offsets from the two
+mid-code readings as a tester does and its other parameters from the blocks under the same mismatch
+draw, and the two outputs at gain 10 are compared at the codes that the procedure set. `make yield`
+runs the unchanged trim procedure on the model over 10,000 mismatch draws a corner with the sigmas of
+30 block runs under mismatch; doc/yield.md holds the result.
+
+
+## 9. Application
+
+The bridge connects to INP and INN directly; its arms of about 1 kOhm are the source resistance that the
+bandwidth and noise figures assume. VREF sets the output's zero and must come from a source of 1 kOhm or
+less, because it feeds R3b; a buffered half-supply divider or the ADC's own mid-scale reference will do.
+At no signal VREF equals the bridge's common mode and no resistor carries current, which is how the supply
+current is specified. IBIAS takes 500 nA pulled out of the pin by the microcontroller's bias block; the
+current sets every op-amp's bias and the DAC steps, so its tolerance scales bandwidth and step size. The
+output drives 10 pF plus an ADC's 2 pF sampling capacitor, which the func bench connects for 20 us every
+100 us after emptying it; the sampled output settles to 1 mV within the window at every corner (func,
+figure settle_worst_us).
+
+The gain and both codes are written through kakia_ctrl: the codes found by the trim procedure are stored by
+the microcontroller (for example in its flash) and loaded together with the gain after every reset. A gain
+change never leaves the input loops without a closed tap, which the func bench measures at the switches
+at every corner (row gain_change_taps).
+
+## 10. Layout
+
+A1, A2 and A3 are one drawn op-amp cell, and A1's trim DAC is drawn. The op-amp's pair is split into
+cross-coupled segments with dummies in its own n-well, its mirror is interdigitated, and a strip of
+substrate ties crosses the middle of its nMOS block. The DAC is a 16 x 8 common-centroid array of equal
+units with a ring of dummies. Both are clean in the kit's DRC and match their schematics in LVS, and every
+figure marked "extracted core" in section 5 simulates their extracted netlists. The top level, the string,
+the difference resistors, A3's DAC, the bias and the level shifters are not drawn yet; the routes between
+blocks carry estimated wire loads.
+
+## 11. Not built yet and figures not met
+
+Every figure not met stays in signoff/pending, which CI prints.
+
+<!-- pending: begin -->
+<!-- pending: end -->
