@@ -98,41 +98,51 @@ writes doc/yield.md. The datasheet gives both in full.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
-`.ci/run` on a clean clone of commit 4d3fb7c, 2026-12-25. Source "extracted core" means the whole
-amplifier with A1, A2, A3 and trim_dac6 extracted from their layouts and the other cells as schematics;
-"extracted cell" means the drawn cell alone.
+`.ci/run` on a clean clone of commit 155d036, 2026-12-25, which ended SIGNOFF PASS on all four
+configurations. Source "extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted
+from their layouts and the other cells as schematics; "extracted cell" means the drawn cell alone. The
+datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the same run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| supply_current | ≤ 12 uA | 9.74 uA | tt | extracted core |
-| offset_trimmed | ±200 uV | -99.5 uV | fast_hot, sample 2 | extracted core |
-| offset_untrimmed (printed) | none | 1763 uV | fast_hot, sample 8 | extracted core |
+| supply_current | ≤ 12 uA | 9.73 uA | tt | extracted core |
+| offset_trimmed | ±200 uV | +84.9 uV | fast_hot, sample 10 | extracted core |
+| offset_untrimmed (printed) | none | +1771 uV | fast_hot, sample 8 | extracted core |
 | gain_error | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
 | bandwidth | ≥ 20 kHz | 29.7 kHz | slow_cold | extracted core |
 | cmrr | ≥ 66 dB | 70.9 dB | fast_hot, sample 9 | extracted core |
-| noise at 1 kHz | ≤ 200 nV/rtHz | 179.8 nV/rtHz | fast_hot, code ends | extracted core |
+| noise at 1 kHz | ≤ 200 nV/rtHz | 178.3 nV/rtHz | fast_hot, code ends | extracted core |
 | phase_margin_a1 | ≥ 55 deg | 69.5 deg | fast_hot | extracted core |
 | phase_margin_a2 | ≥ 55 deg | 75.5 deg | fast_hot | extracted core |
 | phase_margin_a3 | ≥ 55 deg | 61.6 deg | fast_hot | extracted core |
-| offset_drift (stretch) | ±300 uV | -423 uV, missed (5 of 30) | fast_hot, sample 8 | extracted core |
-| function_typical, function | ±1 % | 0.0148 % | fast_hot | extracted core |
-| dac_dnl (own) | ≤ 0.3 step | 0.135 step | slow_cold, sample 10 | extracted core |
+| offset_drift (stretch) | ±300 uV | +362 uV, missed (5 of 30) | fast_hot, sample 8 | extracted core |
+| function_typical, function | ±1 % | 0.0148 % | fast_hot | extracted core, gain pins from kakia_ctrl |
+| model_agreement | ≤ 40 uV | 9.7 uV | tt, sample 10 | model against extracted core |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (4693 clocks checked) |  | RTL in Icarus |
+| logic_setup, logic_hold | ≥ 0 ns | 28.4 ns, 0.121 ns | slow and fast, 5 % derate | routed logic |
+| logic_route | 0 | 0 |  | routed logic |
+| gain_change_taps (own) | 0 ns | 0 ns (39 to 41 ns of overlap a change) | every corner | extracted core, kakia_ctrl |
+| a3_step (own) | 156 to 469 uV | 237.5 to 391.4 uV | slow_cold, fast_hot | extracted core blocks |
+| dac_dnl (own) | ≤ 0.3 step | 0.134 step | slow_cold, sample 7 | extracted core |
 | opamp_gain (own) | ≥ 100 dB | 102.8 dB | fast_hot | extracted core |
 | level_shifter (own) | 0 errors | 0 | every corner | schematic cell |
 | gain_error_cm_low, _high (own) | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
 | rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot | extracted core |
 | ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0015 dB, 0, 0 | every corner | extracted core |
 | bandwidth_hot_wcs (own) | ≥ 20 kHz | 23.4 kHz | slow_hot | extracted core |
-| layout_lub, layout_wide_metal (own) | 0 | 0, 0 (worst tie distance 13.0 um) | both drawn cells | drawn GDS |
+| layout_lub, layout_wide_metal (own) | 0 | 0, 0 (worst tie distance 12.85 um) | both drawn cells | drawn GDS |
 | opamp_gain_rest (own) | ≥ 100 dB | 110.0 dB | fast_hot | extracted cell |
-| dac_dnl_drawn (own) | ≤ 0.3 step | 0.135 step | slow_cold, sample 10 | extracted cell |
+| dac_dnl_drawn (own) | ≤ 0.3 step | 0.134 step | slow_cold, sample 7 | extracted cell |
 | DRC, LVS of opamp and trim_dac6 | 0 errors, match | 0, match |  | drawn GDS |
-| model_agreement, logic rows |  | not built |  |  |
 
-Every figure not met and every part not yet built is listed in signoff/pending, which CI prints. The
-crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core): the worst bandwidth is
-23.4 kHz (slow_hot), the worst noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees
-(ff, 3.0 V, 85 C, bcs).
+All five planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, gain 10
+stuck low in the ac run, the op-amp's middle tie strip dropped, A3's DAC reference mirrored at twice its
+ratio, and a gain change that breaks before it makes), and the op-amp's swapped pair finger in its own
+configuration. Every figure not met and every part not yet built is listed in signoff/pending, which CI
+prints. The crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core, run before
+the trim DAC's reference mirror was lengthened): the worst bandwidth is 23.4 kHz (slow_hot), the worst
+noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3.0 V, 85 C, bcs).
+`make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
 
 ## 6. Commands
 
@@ -151,10 +161,11 @@ crossings of the ranges are in doc/crossings.md (outside CI, on the extracted co
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 4d3fb7c with an empty HOME, took 42 minutes on 8 cores, against an aim of 30 (the run before it,
-of commit 157cb33, took 55). The stability bench at slow_cold is the longest single run, 28 minutes: on
-the extracted core every operating point needs some 3000 iterations of gmin stepping, and pm solves one
-before each of its 60 AC analyses.
+commit 155d036 with an empty HOME, took 44 minutes on 8 cores, against an aim of 30 (the two before it,
+of commits 4d3fb7c and 157cb33, took 42 and 55). The whole-amplifier configuration's benches took 40 of
+them. The stability bench at slow_cold is the longest single run: on the extracted core every operating
+point needs some 3000 iterations of gmin stepping, and pm solves one before each of its AC analyses. The
+ORFS flow of the control logic takes about a minute, and the model bench about a minute a sample.
 
 ## 7. Sign-off
 

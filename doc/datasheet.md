@@ -9,14 +9,14 @@ signal current, and its offset is trimmed in production by two binary current DA
 five-reading procedure sets. A small control block in the 1.2 V domain loads the gain and both trim codes
 together and changes gain without opening the input loops.
 
-Features:
+Features (worst over three corners and ten mismatch samples on the extracted core, section 5):
 - Supply current 9.7 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
-- Input offset after trim within +-200 uV at every corner, from about +-1.8 mV before.
-- Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.3 % at gain 10.
-- Bandwidth of 30 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
-- Input noise of 155 nV/rtHz at 1 kHz, gain 10.
-- CMRR of at least 70 dB at gain 10 over a 0.8 to 1.8 V common mode.
-- A Verilog-A model (OpenVAF) with the same offset equation and parameters from block runs.
+- Input offset after trim within +-85 uV, from up to 1.8 mV before.
+- Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.26 % at gain 10.
+- Bandwidth of at least 29.7 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
+- Input noise of 158 nV/rtHz at 1 kHz, gain 10 (typical), 178 nV/rtHz at most.
+- CMRR of at least 70.9 dB at gain 10 over a 0.8 to 1.8 V common mode.
+- A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 10 uV.
 
 ## 2. Block diagram
 
@@ -71,7 +71,8 @@ on that edge beside the old one, and the old tap opens one clock later, so the i
 and two taps are closed for exactly one clock. A load during that clock stores its codes at once and its
 gain for the clock after, which starts an overlap of its own. The level shifters switch within 42 ns
 at every corner and crossing (ls bench), so the 50 ns overlap at 20 MHz keeps a closed tap at the
-switches themselves; the func bench measures the time with no tap closed at AVDD level. Reset opens
+switches themselves: at AVDD level the func bench measures 39 to 41 ns of overlap a change and no
+instant without a closed tap, at every corner (row gain_change_taps). Reset opens
 any other tap as it closes gain 2's and is meant for power-up, before any reading.
 
 ## 4. Operating conditions
@@ -103,12 +104,44 @@ one sign-off run. "Extracted core" means the whole amplifier with A1, A2, A3 and
 their layouts and the other cells as schematics.
 
 <!-- characteristics: begin -->
+<!-- written by doc/characteristics.py; do not edit by hand -->
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| Supply current | AVDD 3.3 V, 27 C, no signal | 9.735 | 9.735 | 9.735 | uA | <= 12 | extracted core |
+| Input offset, untrimmed | gain 10, mid codes | -1165 | -610.6 | 1771 | uV | printed only | extracted core |
+| Input offset, trimmed | gain 10, trimmed at the corner | -73.09 | -25.35 | 84.86 | uV | +-200 | extracted core |
+| Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -358.5 | -118 | 362.1 | uV | +-300 (stretch) | extracted core |
+| Gain error | gain 10, VREF +-1 V, trimmed codes | -0.254 | -0.009 | 0.148 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 0.8 V | -0.25 | -0.008 | 0.15 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 1.8 V | -0.254 | -0.009 | 0.149 | % | +-0.5 | extracted core |
+| Gain error, sampled output | gains 2, 4, 7, 10, worst | 0.00955 | 0.01235 | 0.01482 | % | +-1 | extracted core |
+| Bandwidth, -3 dB | gain 10, 10 pF + 2 pF | 29.68 | 31.11 | 32.08 | kHz | >= 20 | extracted core |
+| Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 23.4 |  | 24.03 | kHz | >= 20 | extracted core |
+| CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 70.94 | 77.65 | 109.8 | dB | >= 66 | extracted core |
+| Input noise density | 1 kHz, gain 10, .noise | 133.8 | 157.6 | 178.3 | nV/rtHz | <= 200 | extracted core |
+| Phase margin A1 | worst of four gains | 69.49 | 83.16 | 102.5 | deg | >= 55 | extracted core |
+| Phase margin A2 | worst of four gains | 75.46 | 92.24 | 113.8 | deg | >= 55 | extracted core |
+| Phase margin A3 | sampling capacitor on and off | 61.62 | 75.06 | 89.5 | deg | >= 55 | extracted core |
+| Op-amp open-loop gain | into A1's load, both swing ends | 102.8 | 114.1 | 119.8 | dB | >= 100 | extracted core |
+| A1 trim DAC DNL | 64 codes, every sample | 0.02622 | 0.05721 | 0.1339 | step | <= 0.3 | extracted core |
+| Model offset agreement | gain 10, equal corner, sample and codes | 0.111 | 1.889 | 9.747 | uV | <= 40 | model and extracted core |
+| A3 trim step at A3's input | nominal blocks | 237.5 | 301.6 | 391.4 | uV | >= 156.25, <= 468.75 | extracted core |
+| Time with no gain tap closed | three gain changes by kakia_ctrl | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
+| Control logic testbench failures | every gain pair, code edges | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
+| Outputs X or Z after reset | Icarus | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
+| Control logic setup slack | routed, slow and fast, 5 % derate | 28.38 | 28.38 | 28.38 | ns | >= 0 | routed logic |
+| Control logic hold slack | routed, slow and fast, 5 % derate | 0.1208 | 0.1208 | 0.1208 | ns | >= 0 | routed logic |
+| Control logic violations | routing, DRC and antenna | 0 | 0 | 0 |  | <= 0 | routed logic |
+
+Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows).
 <!-- characteristics: end -->
 
 ## 6. Typical curves
 
-The curves are written by doc/curves.py (`make curves`) from the decks in doc/curves/ at tt on the
-extracted core, from the trim rows of a sign-off run and from `make yield`.
+The curves are written by doc/curves.py (`make curves`). The gain, noise and step curves come from the
+decks in doc/curves/ at tt on the extracted core, run on commit 28a6f67; the offset curve from the trim
+rows of the sign-off run named in section 5; the yield curve from the `make yield` run named in
+doc/yield.md.
 
 Gain against frequency at the four settings, into 10 pF plus the 2 pF sampling capacitor:
 
@@ -182,6 +215,21 @@ op-amp open loop, the string and difference resistors, and the three op-amps wit
 loops at gain 10).
 
 <!-- model parameters: begin -->
+<!-- written by doc/characteristics.py; do not edit by hand -->
+| parameter | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| closed-loop gain, setting 2 | 1.99997 | 1.99997 | 1.99996 |  |
+| closed-loop gain, setting 10 | 9.99973 | 9.99978 | 9.99955 |  |
+| A1 step a code at A1's input | 151 | 118.8 | 192.5 | uV |
+| A3 step a code at A3's input | 301.6 | 237.5 | 391.4 | uV |
+| op-amp open-loop gain | 116.2 | 120.6 | 109.7 | dB |
+| op-amp gain-bandwidth | 394.9 | 445.8 | 368.7 | kHz |
+| white input noise | 132.6 | 112.3 | 151.5 | nV/rtHz |
+| 1/f corner of the input noise | 360.5 | 374.6 | 333.6 | Hz |
+| AVDD current of the core | 9.232 | 9.207 | 9.261 | uA |
+| output resistance | 2.649 | 2.026 | 21.29 | Ohm |
+
+Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
 <!-- model parameters: end -->
 
 The model_agreement row compares the model with the transistors at equal corner, sample and codes:
@@ -221,7 +269,15 @@ blocks carry estimated wire loads.
 
 ## 11. Not built yet and figures not met
 
-Every figure not met stays in signoff/pending, which CI prints.
+Every figure not met and every part not built stays in signoff/pending, which CI prints; the list at the
+run of section 5 follows. The power-down mode, which clamps the input pair to equal gate bias so that it
+ages symmetrically, is later work.
 
 <!-- pending: begin -->
+<!-- written by doc/characteristics.py; do not edit by hand -->
+| item | reason |
+|---|---|
+| power_down | the later power-down mode with input clamping is not built |
+| stretch_offset_drift | stretch row offset_drift missed: +362.1 uV at fast_hot sample 8 (5 of 30 outside 300 uV, extracted core, CI run of 155d036); the DAC current does not track gm1 over temperature |
+| crossing_trim_slow_bcs | at the crossing ss, 3.0 V, -40 C with bcs passives, one of two mismatch draws stops the trim before any code is set: the first reading's operating point is reached only through ngspice's transient fallback, also when solved again from its voltages (doc/crossings.md, doc/failures.md item 17) |
 <!-- pending: end -->

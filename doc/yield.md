@@ -76,4 +76,4 @@ No draw stopped the procedure at any corner.
 
 ## 6. Run
 
-The run of 2026-12-25 on commit 28a6f67 with changes not yet committed took 529 s of wall time on 6 workers, 521 s of it in block runs, with one ngspice (libngspice) a worker.
+The run of 2026-12-25 on commit 155d036 took 497 s of wall time on 6 workers, 491 s of it in block runs, with one ngspice (libngspice) a worker.
