@@ -54,7 +54,7 @@ PARAMETERS = (
     ("gbw_khz",    "op-amp gain-bandwidth",         "kHz"),
     ("en_nv",      "white input noise",             "nV/rtHz"),
     ("fc_hz",      "1/f corner of the input noise", "Hz"),
-    ("iq_ua",      "AVDD current of the core",      "uA"),
+    ("iq_ua",      "AVDD current beside IBIAS",     "uA"),
     ("rout_ohm",   "output resistance",             "Ohm"),
 )
 CORNERS = ("tt", "slow_cold", "fast_hot")

@@ -162,7 +162,8 @@ noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
 commit 155d036 with an empty HOME, took 44 minutes on 8 cores, against an aim of 30 (the two before it,
-of commits 4d3fb7c and 157cb33, took 42 and 55). The whole-amplifier configuration's benches took 40 of
+of commits 4d3fb7c and 157cb33, took 42 and 55). A second run, on commit 1a57a25, which changes only
+documents and the wording of a pending line, took 45 minutes and gave the same figures to the digit. The whole-amplifier configuration's benches took 40 of
 them. The stability bench at slow_cold is the longest single run: on the extracted core every operating
 point needs some 3000 iterations of gmin stepping, and pm solves one before each of its AC analyses. The
 ORFS flow of the control logic takes about a minute, and the model bench about a minute a sample.

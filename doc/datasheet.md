@@ -226,7 +226,7 @@ loops at gain 10).
 | op-amp gain-bandwidth | 394.9 | 445.8 | 368.7 | kHz |
 | white input noise | 132.6 | 112.3 | 151.5 | nV/rtHz |
 | 1/f corner of the input noise | 360.5 | 374.6 | 333.6 | Hz |
-| AVDD current of the core | 9.232 | 9.207 | 9.261 | uA |
+| AVDD current beside IBIAS | 9.232 | 9.207 | 9.261 | uA |
 | output resistance | 2.649 | 2.026 | 21.29 | Ohm |
 
 Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
