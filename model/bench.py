@@ -11,6 +11,7 @@ from pathlib import Path
 from model.instrument import ModelInstrument
 from model.params import A1_BITS, A1_MID, A3_BITS, A3_MID, BlockError, dac_shift, measure, step
 from trim import procedure
+from trim.bench import report
 from trim.instrument import NgspiceInstrument
 from trim.procedure import InstrumentError, TrimError
 
@@ -89,7 +90,7 @@ def agreement(header, netlist, folder, vdd):
     # mismatch draw that the same blocks have inside the macro; the step of
     # A1's DAC varies 2.3 % (sigma) from draw to draw, which a nominal step
     # would put straight into the comparison.
-    params, blocks, _ = measure(header, netlist, folder / "blocks", nominal=False)
+    params, blocks, _ = measure(header, netlist, folder / "blocks")
 
     # trim on the transistors, this sample
     result = procedure.run(NgspiceInstrument(header, netlist, folder / "trim"))
@@ -133,10 +134,7 @@ def main():
     except (BenchError, BlockError, TrimError, InstrumentError) as error:
         print(f"model bench stopped: {error}", file=sys.stderr)
         return 1
-    for line in comments:
-        print(f"# {line}")
-    for name, value in figures:
-        print(f"{name} = {value:.3f}")
+    report(comments, figures)
     return 0
 
 

@@ -29,20 +29,10 @@ _ERROR   = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted 
                       r"is not available|\binvalid\b|unable to open|undefined parameter|"
                       r"too (few|many) parameters", re.IGNORECASE)
 _FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-_SECTION = re.compile(r"^(\s*\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class BlockError(Exception):
     """A block run failed or printed what it should not."""
-
-
-#------------------------------------------------------------------------------
-# Header
-#------------------------------------------------------------------------------
-def nominal_header(text):
-    """The header with each mismatch section of the kit swapped for its plain one
-    (mos_tt_mismatch -> mos_tt, res_wcs_mismatch -> res_wcs, ...)."""
-    return _SECTION.sub(r"\1", text)
 
 
 #------------------------------------------------------------------------------
@@ -76,14 +66,10 @@ def figures(text, code=0):
     return {match[1].lower(): match[2] for match in map(_FIGURE.match, text.splitlines()) if match}
 
 
-def block_runs(header, netlist, folder, nominal=False):
-    """Figures of every block deck; nominal swaps the header's mismatch for plain models."""
+def block_runs(header, netlist, folder):
+    """Figures of every block deck, under the header's corner and mismatch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if nominal:
-        plain = folder / "header_nominal.spice"
-        plain.write_text(nominal_header(Path(header).read_text()))
-        header = plain
     found = {}
     for name in DECKS:
         found |= {f"{name}.{key}": value for key, value in run_deck(name, header, netlist, folder).items()}
@@ -179,9 +165,9 @@ def parameters(found):
     return model, offsets
 
 
-def measure(header, netlist, folder, nominal=False):
-    """(kakia_model parameters, block offsets, raw figures) at the header's corner."""
-    found = block_runs(header, netlist, folder, nominal)
+def measure(header, netlist, folder):
+    """(kakia_model parameters, block offsets, raw figures) at the header's corner and draw."""
+    found = block_runs(header, netlist, folder)
     model, offsets = parameters(found)
     return model, offsets, found
 

@@ -39,23 +39,6 @@ def case_texts(**changes):
 
 
 #------------------------------------------------------------------------------
-# Header
-#------------------------------------------------------------------------------
-def test_nominal_header_swaps_every_mismatch_section():
-    text = (CASES / "model_header_mismatch.spice").read_text()
-    plain = blocks.nominal_header(text)
-    sections = [line.split()[-1] for line in plain.splitlines() if line.startswith(".lib")]
-    assert sections == ["mos_tt", "mos_ss", "res_wcs", "cap_bcs", "hbt_typ", "dio_tt"]
-    assert "_mismatch" not in plain
-    assert ".temp 27" in plain and ".param vdd=3.3" in plain and "seed=3" in plain
-
-
-def test_nominal_header_leaves_a_plain_header_alone():
-    plain = blocks.nominal_header((CASES / "model_header_mismatch.spice").read_text())
-    assert blocks.nominal_header(plain) == plain
-
-
-#------------------------------------------------------------------------------
 # Bit weights and steps
 #------------------------------------------------------------------------------
 def test_bit_weights_of_a1_from_output_moves():

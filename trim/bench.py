@@ -120,11 +120,16 @@ def main(argv=None):
     except TrimError as error:
         print(f"trim bench {arguments.bench} stopped, no code set: {error}", file=sys.stderr)
         return 1
+    report(comments, figures)
+    return 0
+
+
+def report(comments, figures):
+    """A command bench's comment lines, then its figures as 'name = number'."""
     for line in comments:
         print(f"# {line}")
     for name, value in figures:
         print(f"{name} = {value:.3f}")
-    return 0
 
 
 if __name__ == "__main__":
