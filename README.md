@@ -99,7 +99,8 @@ The table gives each row of the specification and of the design review with its 
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
 `.ci/run` on a clean clone of commit 155d036, 2026-12-25, which ended SIGNOFF PASS on all four
-configurations. Source "extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted
+configurations. The last clean-clone run, of commit 13e6b5f (the last commit that changes code), printed
+the same figures to the digit in every configuration. Source "extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted
 from their layouts and the other cells as schematics; "extracted cell" means the drawn cell alone. The
 datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the same run.
 
@@ -163,7 +164,8 @@ noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
 commit 155d036 with an empty HOME, took 44 minutes on 8 cores, against an aim of 30 (the two before it,
 of commits 4d3fb7c and 157cb33, took 42 and 55). A second run, on commit 1a57a25, which changes only
-documents and the wording of a pending line, took 45 minutes and gave the same figures to the digit. The whole-amplifier configuration's benches took 40 of
+documents and the wording of a pending line, took 45 minutes, and the last, on commit 13e6b5f (model
+block runs tidied, no circuit changed), took 40 minutes; both gave the same figures to the digit. The whole-amplifier configuration's benches took 40 of
 them. The stability bench at slow_cold is the longest single run: on the extracted core every operating
 point needs some 3000 iterations of gmin stepping, and pm solves one before each of its AC analyses. The
 ORFS flow of the control logic takes about a minute, and the model bench about a minute a sample.

@@ -133,7 +133,7 @@ their layouts and the other cells as schematics.
 | Control logic hold slack | routed, slow and fast, 5 % derate | 0.1208 | 0.1208 | 0.1208 | ns | >= 0 | routed logic |
 | Control logic violations | routing, DRC and antenna | 0 | 0 | 0 |  | <= 0 | routed logic |
 
-Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows).
+Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows); the run of commit 13e6b5f printed the same figures.
 <!-- characteristics: end -->
 
 ## 6. Typical curves

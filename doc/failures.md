@@ -129,3 +129,9 @@ are run under the sample's own mismatch draw. The loop deck places them in kakia
 ngspice gives them the draw that they have inside the macro; the bench checks this by requiring the
 blocks' vOS2 - vOS1 to lie within 50 uV of the readings' (it lies within 2 uV), and the worst error at
 tt fell to 9.7 uV.
+
+## 19. Well tie out of reach after the DAC reference was lengthened
+When XMR in trim_dac6 went from 2u/9u to 4u/18u, its only well tie stayed at the left end, and the kit's
+DRC found the far end of its P+ at more than 20 um from it (LU.a, at 63.59, 22). Fix: a second ntap at
+the right end of XMR, joined to the AVDD trunk like the first; the cell is DRC clean and matches in LVS
+(signoff/trim_dac6.toml).
