@@ -1,10 +1,11 @@
 //------------------------------------------------------------------------------
-// kakia_ctrl.sv  --  KAKIA gain and trim register, DVDD domain
+// kakia_ctrl.sv  --  KAKIA gain and trim register and power-down, DVDD domain
 //------------------------------------------------------------------------------
 module kakia_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
+    input  logic       pd_in,       // 1: power down, 0: awake
     input  logic [1:0] gain_in,     // 0: 2, 1: 4, 2: 7, 3: 10
     input  logic [5:0] t1_in,
     input  logic [4:0] t3_in,
@@ -13,7 +14,8 @@ module kakia_ctrl (
     output logic       g7,
     output logic       g10,
     output logic [5:0] t1,
-    output logic [4:0] t3
+    output logic [4:0] t3,
+    output logic       pd           // to the macro's PD pin, 1: powered down
 );
 
     //--------------------------------------------------------------------------
@@ -30,7 +32,7 @@ module kakia_ctrl (
     assign wanted_tap = 4'b0001 << wanted;
 
     //--------------------------------------------------------------------------
-    // Register and make-before-break sequence
+    // Registers, make-before-break sequence and power-down
     //--------------------------------------------------------------------------
     // A gain change closes the new tap beside the old one, and the old one
     // opens on the next clock, so the input loops never open. A load during
@@ -39,6 +41,12 @@ module kakia_ctrl (
     // gain starts on the clock after, with an overlap of its own.
     // Reset is asynchronous and opens any other tap as it closes gain 2's,
     // so it is meant for power-up, when no reading is taken.
+    //
+    // Power-down follows pd_in on every clock and touches nothing else, so a
+    // wake-up keeps the gain and codes and is no load of whatever the inputs
+    // hold. Reset powers down at once, with or without a clock. The gain and
+    // codes are lost with DVDD: after DVDD returns the order is reset, load
+    // gain and codes, then wake.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain    <= 2'd0;
@@ -46,7 +54,10 @@ module kakia_ctrl (
             closing <= 4'b0000;
             t1      <= 6'd32;
             t3      <= 5'd16;
+            pd      <= 1'b1;
         end else begin
+            pd <= pd_in;
+
             if (load) begin
                 gain <= gain_in;
                 t1   <= t1_in;
