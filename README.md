@@ -78,14 +78,18 @@ rules bench.
 
 ## 4. Control logic and model
 
-kakia_ctrl stores the gain and both codes together on a load strobe and resets to gain 2 and mid codes.
-A gain change closes the new tap, keeps both closed for one clock and then opens the old one. Its
-self-checking Icarus testbench (tb/) compares it with a reference model over every gain pair and the code
-edges and checks that no output is X or Z after reset (the logic bench). flow/run.py takes it through
-the kit's stock OpenROAD flow on ihp-sg13g2 at a 20 MHz clock and times the routed result at the slow
-and fast Liberty corners with a 5 % derate (the flow bench). In the func bench the macro's gain and code
-pins are driven by kakia_ctrl itself, running in Icarus through ngspice's d_cosim, and the time with no
-tap closed at the switches is measured at every corner.
+kakia_ctrl stores the gain and both codes together on a load strobe and resets to gain 2 and mid codes. A
+gain change closes the new tap, keeps both closed for one clock and then opens the old one. Its power-down
+output pd follows its own input pd_in on every clock and touches neither gain nor codes, so a wake-up is
+no load; reset sets it at once, with or without a clock. Gain and codes live in DVDD flip-flops and are
+lost with DVDD, so after DVDD returns the order is reset, load gain and codes, then wake. Its
+self-checking Icarus testbench (tb/) compares it with a reference model over every gain pair, the code
+edges, wake-ups against other input values, power-down changes around the overlap and resets with the
+clock running and stopped, and checks that no output is X or Z after reset (the logic bench). flow/run.py
+takes it through the kit's stock OpenROAD flow on ihp-sg13g2 at a 20 MHz clock and times the routed result
+at the slow and fast Liberty corners with a 5 % derate (the flow bench). In the func bench the macro's
+gain and code pins are driven by kakia_ctrl itself, running in Icarus through ngspice's d_cosim, and the
+time with no tap closed at the switches is measured at every corner.
 
 kakia_model follows the offset equation of section 2 with one pole, white and 1/f input noise and the
 supply current. The model_params bench takes its parameters from block runs at each corner, and the

@@ -59,12 +59,14 @@ microcontroller's peripheral clock of up to 20 MHz.
 | port | direction | description |
 |---|---|---|
 | clk | input | bus clock, 20 MHz at most |
-| rst_n | input | asynchronous reset, active low: gain 2, A1 code 32, A3 code 16 |
+| rst_n | input | asynchronous reset, active low: gain 2, A1 code 32, A3 code 16, powered down |
 | load | input | synchronous strobe: gain_in, t1_in and t3_in are stored together |
+| pd_in | input | power-down request, 1 powered down, taken on every rising edge; independent of load |
 | gain_in[1:0] | input | 0, 1, 2, 3 select gain 2, 4, 7, 10 |
 | t1_in[5:0], t3_in[4:0] | input | A1 and A3 trim codes |
 | g2, g4, g7, g10 | output | to the macro's gain pins, from flip-flops |
 | t1[5:0], t3[4:0] | output | to T1_5..T1_0 and T3_4..T3_0, from flip-flops |
+| pd | output | to the macro's PD pin (not built yet, section 11), from a flip-flop, 1 in reset |
 
 A load takes effect on the next rising edge. The codes change at once. A new gain closes its tap
 on that edge beside the old one, and the old tap opens one clock later, so the input loops never open
@@ -74,6 +76,11 @@ at every corner and crossing (ls bench), so the 50 ns overlap at 20 MHz keeps a 
 switches themselves: at AVDD level the func bench measures 39 to 41 ns of overlap a change and no
 instant without a closed tap, at every corner (row gain_change_taps). Reset opens
 any other tap as it closes gain 2's and is meant for power-up, before any reading.
+
+pd follows pd_in on every rising edge and changes neither gain nor codes, so a wake-up keeps them and
+is no load of whatever gain_in, t1_in and t3_in hold. Reset sets pd to 1 at once, with or without a
+clock. The gain and codes live in DVDD flip-flops and are lost with DVDD (for example in the
+microcontroller's deep sleep): after DVDD returns the order is reset, load gain and codes, then wake.
 
 ## 4. Operating conditions
 
