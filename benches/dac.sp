@@ -56,7 +56,8 @@ RTB0   TSB0    TB0     1k
 *------------------------------------------------------------------------------
 XDAC   DACVDD  0       VBP     TRA   TRB
 +      T5      T4      T3      T2    T1    T0
-+      TB5     TB4     TB3     TB2   TB1   TB0     trim_dac6
++      TB5     TB4     TB3     TB2   TB1   TB0
++      NR      VBD     trim_dac6
 
 *------------------------------------------------------------------------------
 * Code sweep

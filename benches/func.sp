@@ -9,6 +9,10 @@
 .include ../cells/ls_up.sp
 .include ../cells/gain_string.sp
 .include ../cells/diff_res.sp
+.include ../cells/ls_pd.sp
+.include ../cells/pd_seq.sp
+.include ../cells/tap_gate.sp
+.include ../cells/dac_wake.sp
 .include ../cells/kakia.sp
 .include rig.sp
 
@@ -34,38 +38,44 @@ RVREF  CM    VREF  1k
 *------------------------------------------------------------------------------
 * Control logic
 *------------------------------------------------------------------------------
-* kakia_ctrl in Icarus sets the gain and trim pins. Reset holds gain 2 and
-* mid codes (A1 32, A3 16) from the start. The bus clock (20 MHz) runs in
-* bursts of eight cycles, as the microcontroller gates it between writes,
-* and each burst's third edge (500, 900 and 1300 us) loads the next gain,
-* which closes 50 ns before the old one opens.
-VCLK1  CLK   CLK2  pulse(0 {dvdd}  499.9u 5n 5n 20n 50n 8)
-VCLK2  CLK2  CLK3  pulse(0 {dvdd}  899.9u 5n 5n 20n 50n 8)
-VCLK3  CLK3  0     pulse(0 {dvdd} 1299.9u 5n 5n 20n 50n 8)
+* kakia_ctrl in Icarus sets the gain, trim and power-down pins. Reset powers
+* the macro down with gain 2 and mid codes (A1 32, A3 16) from the start,
+* and the first clock burst (2 us) wakes it without a load. The bus clock
+* (20 MHz) runs in bursts of eight cycles, as the microcontroller gates it
+* between writes. The bursts at 500, 900 and 1300 us each load the next
+* gain on their third edge, which closes 50 ns before the old one opens. One
+* power-down cycle sits between the gain-4 and gain-7 readings: the burst at
+* 882 us powers down, and the one at 900 us wakes and loads gain 7.
+VCLK0  CLK   CLK1  pulse(0 {dvdd}    1.9u 5n 5n 20n 50n 8)
+VCLK1  CLK1  CLK2  pulse(0 {dvdd}  499.9u 5n 5n 20n 50n 8)
+VCLKP  CLK2  CLK3  pulse(0 {dvdd}  881.9u 5n 5n 20n 50n 8)
+VCLK2  CLK3  CLK4  pulse(0 {dvdd}  899.9u 5n 5n 20n 50n 8)
+VCLK3  CLK4  0     pulse(0 {dvdd} 1299.9u 5n 5n 20n 50n 8)
 VRSTN  RSTN  0     pwl(0 0 0.5u 0 0.505u {dvdd})
 VLOAD  LOAD  0     pwl(0 0  499.98u 0  499.985u {dvdd}  500.03u {dvdd}  500.035u 0
 +                            899.98u 0  899.985u {dvdd}  900.03u {dvdd}  900.035u 0
 +                           1299.98u 0 1299.985u {dvdd} 1300.03u {dvdd} 1300.035u 0)
+VPDIN  PDIN  0     pwl(0 0  881.98u 0  881.985u {dvdd}  899.98u {dvdd}  899.985u 0)
 VGAIN1 GAIN1 0     pwl(0 0  899.98u 0  899.985u {dvdd})
 VGAIN0 GAIN0 0     pwl(0 0  499.98u 0  499.985u {dvdd}  899.98u {dvdd}  899.985u 0
 +                           1299.98u 0 1299.985u {dvdd})
 
-* inputs: clk rst_n load gain[1:0] t1[5:0] t3[4:0], codes tied to 32 and 16
-AIN    [CLK   RSTN  LOAD  GAIN1 GAIN0 DVDD  0     0     0     0     0
+* inputs: clk rst_n load pd_in gain[1:0] t1[5:0] t3[4:0], codes tied to 32 and 16
+AIN    [CLK   RSTN  LOAD  PDIN  GAIN1 GAIN0 DVDD  0     0     0     0     0
 +       DVDD  0     0     0     0]
-+      [dclk  drstn dload dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
++      [dclk  drstn dload dpdin dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
 +       dc34  dc33  dc32  dc31  dc30]  logic_in
 * One threshold: an unknown level between two would give Icarus a rising
 * edge at 0 to x and another at x to 1.
 .model logic_in  adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 
 * d_cosim holds every output at 0 until after the operating point, so gain
-* 2 crosses inverted (see the wrapper), and the codes start at 0 and reach
-* mid-code some 20 ns into the run.
-ACTRL  [dclk  drstn dload dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
+* 2 crosses inverted (see the wrapper), pd starts awake, and the codes start
+* at 0 and reach mid-code some 20 ns into the run, as reset powers down.
+ACTRL  [dclk  drstn dload dpdin dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
 +       dc34  dc33  dc32  dc31  dc30]
 +      [~qg2  qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
-+       qt34  qt33  qt32  qt31  qt30]  kakia_ctrl
++       qt34  qt33  qt32  qt31  qt30  qpd]  kakia_ctrl
 * Outputs follow their clock edge by 10 ns. With d_cosim's default of 1 ns,
 * ngspice's steps overran the outputs' times, and the steps cut back behind
 * Icarus' time printed a time reversal error, which voids the run.
@@ -79,9 +89,9 @@ ACTRL  [dclk  drstn dload dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
 * their own (q...): XSPICE shares one name space with the analog nodes, and a
 * digital dg2 would be the analog DG2.
 AOUT   [qg2   qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
-+       qt34  qt33  qt32  qt31  qt30]
++       qt34  qt33  qt32  qt31  qt30  qpd]
 +      [DG2   DG4   DG7   DG10  DT15  DT14  DT13  DT12  DT11  DT10
-+       DT34  DT33  DT32  DT31  DT30]  logic_out
++       DT34  DT33  DT32  DT31  DT30  DPD]  logic_out
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=10n t_fall=10n
 RG2    DG2   G2    1k
 RG4    DG4   G4    1k
@@ -98,10 +108,11 @@ RT33   DT33  T3_3  1k
 RT32   DT32  T3_2  1k
 RT31   DT31  T3_1  1k
 RT30   DT30  T3_0  1k
+RPD    DPD   PD    1k
 
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
-+      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
++      T3_4  T3_3  T3_2  T3_1  T3_0  PD    kakia
 
 *------------------------------------------------------------------------------
 * Load and sampler
@@ -125,21 +136,29 @@ RRST   DRST  RST   100
 .control
 set num_threads=1
 save v(smp) v(inp) v(inn) v(avdd)
-save v(xdut.xcore.g2h) v(xdut.xcore.g4h) v(xdut.xcore.g7h) v(xdut.xcore.g10h)
+save v(xdut.xcore.g2e) v(xdut.xcore.g4e) v(xdut.xcore.g7e) v(xdut.xcore.g10e) v(xdut.xcore.clp) v(xdut.xcore.con)
 tran 0.2u 1700u
 let vdiff = v(inp) - v(inn)
 
-* tap switches at AVDD level: time with no tap closed, and with two
+* tap switches at AVDD level: time with no tap closed while the input
+* switches connect, and with two (in power-down every tap is open on
+* purpose, and at a wake-up the taps close before the inputs connect)
 let half = v(avdd)/2
-let closed = (v(xdut.xcore.g2h) gt half) + (v(xdut.xcore.g4h) gt half)
-let closed = closed + (v(xdut.xcore.g7h) gt half) + (v(xdut.xcore.g10h) gt half)
-let none = closed eq 0
+let closed = (v(xdut.xcore.g2e) gt half) + (v(xdut.xcore.g4e) gt half)
+let closed = closed + (v(xdut.xcore.g7e) gt half) + (v(xdut.xcore.g10e) gt half)
+let none = (closed eq 0)*(v(xdut.xcore.con) gt half)
 let several = closed gt 1
 meas tran none_s integ none from=0 to=1700u
 meas tran several_s integ several from=0 to=1700u
 let taps_open_ns = none_s*1e9
 let taps_overlap_ns = several_s*1e9
 echo "taps_open_ns = $&taps_open_ns"
+
+* time clamped, the reset's power-down and the cycle before gain 7
+let clamped = v(xdut.xcore.clp) gt half
+meas tran clamped_s integ clamped from=0 to=1700u
+let clamped_us = clamped_s*1e6
+echo "clamped_us = $&clamped_us"
 echo "taps_overlap_ns = $&taps_overlap_ns"
 
 * sampled output and input at the end of each sample window

@@ -9,6 +9,10 @@
 .include ../cells/ls_up.sp
 .include ../cells/gain_string.sp
 .include ../cells/diff_res.sp
+.include ../cells/ls_pd.sp
+.include ../cells/pd_seq.sp
+.include ../cells/tap_gate.sp
+.include ../cells/dac_wake.sp
 .include ../cells/kakia.sp
 .include rig.sp
 
@@ -38,9 +42,12 @@ XT32   T3_2  dpin  end=0
 XT31   T3_1  dpin  end=0
 XT30   T3_0  dpin  end=0
 
+* awake
+XPD    PD    dpin  end=0
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
-+      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
++      T3_4  T3_3  T3_2  T3_1  T3_0  PD    kakia
 * customer's 10 pF, fixed at every corner
 CL     OUT   0     10p
 

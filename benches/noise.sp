@@ -9,6 +9,10 @@
 .include ../cells/ls_up.sp
 .include ../cells/gain_string.sp
 .include ../cells/diff_res.sp
+.include ../cells/ls_pd.sp
+.include ../cells/pd_seq.sp
+.include ../cells/tap_gate.sp
+.include ../cells/dac_wake.sp
 .include ../cells/kakia.sp
 .include rig.sp
 
@@ -37,9 +41,12 @@ VLSB   DLSB  0     0
 RMSB   DMSB  TMSB  1k
 RLSB   DLSB  TLSB  1k
 
+* awake
+XPD    PD    dpin  end=0
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   TMSB  TLSB  TLSB  TLSB  TLSB  TLSB
-+      TMSB  TLSB  TLSB  TLSB  TLSB  kakia
++      TMSB  TLSB  TLSB  TLSB  TLSB  PD    kakia
 
 *------------------------------------------------------------------------------
 * Load

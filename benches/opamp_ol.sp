@@ -20,8 +20,9 @@ VDD    avdd  0     {vdd}
 .subckt olcell avdd params: vin=1.65 va2=1.65 vr2=1.65
 IB     ib    0     500n
 RB     ib    0     100meg
-XB     avdd  0     ib    vbp   bias
-XA     avdd  0     vbp   inp   inn   out   tra   trb  opamp
+XB     avdd  0     ib    vbp   avdd  0     bias
+* awake: connected, unclamped, biased
+XA     avdd  0     vbp   inp   inn   out   tra   trb  avdd  0     avdd  0     opamp
 VIN    inp   0     dc {vin} ac 1
 RF     out   inn   1g
 CF     inn   0     1m

@@ -9,6 +9,10 @@
 .include ../cells/ls_up.sp
 .include ../cells/gain_string.sp
 .include ../cells/diff_res.sp
+.include ../cells/ls_pd.sp
+.include ../cells/pd_seq.sp
+.include ../cells/tap_gate.sp
+.include ../cells/dac_wake.sp
 .include ../cells/kakia.sp
 .include rig.sp
 
@@ -18,9 +22,10 @@
 *------------------------------------------------------------------------------
 * The core of cells/kakia.sp, with a series voltage source and a shunt
 * current source (Middlebrook) between each op-amp output and its net.
+* PD shares TL's low driver, so the macro is awake.
 XK     AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   TH    TL    TL    TL    TL    TL
-+      TH    TL    TL    TL    TL
++      TH    TL    TL    TL    TL    TL
 +      O1    A1OUT O2    A2OUT O3    kakia_core
 VZ1    O1    A1OUT dc 0 ac 0
 IZ1    0     A1OUT dc 0 ac 0

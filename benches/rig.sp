@@ -13,9 +13,13 @@ VDVDD  DVDD  0     {dvdd}
 *------------------------------------------------------------------------------
 * Bias current
 *------------------------------------------------------------------------------
-* 500 nA pulled out of IBIAS by a source of 1 GOhm output resistance
-IBIAS  IBIAS 0     500n
+* 500 nA pulled out of IBIAS by a source of 1 GOhm and 1 pF. A
+* deck that turns the source off sets bias_stop after including this file
+* (the last .param wins).
+.param bias_stop = 1
+IBIAS  IBIAS 0     pwl(0 500n {bias_stop} 500n {bias_stop + 1u} 0)
 RBIAS  IBIAS 0     1g
+CBIAS  IBIAS 0     1p
 
 *------------------------------------------------------------------------------
 * Control driver

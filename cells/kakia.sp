@@ -1,10 +1,10 @@
 *------------------------------------------------------------------------------
 * kakia.sp  --  KAKIA instrumentation amplifier macro, top level
 *------------------------------------------------------------------------------
-.subckt kakia AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
+.subckt kakia AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0 PD
 XCORE  AVDD  AVSS  DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
-+      T3_4  T3_3  T3_2  T3_1  T3_0
++      T3_4  T3_3  T3_2  T3_1  T3_0  PD
 +      A1OUT A1OUT A2OUT A2OUT OUT   kakia_core
 .ends kakia
 
@@ -15,28 +15,29 @@ XCORE  AVDD  AVSS  DVDD  INP   INN   VREF  OUT   IBIAS
 * drives, so that the stability testbench can open all three loops; kakia
 * joins them.
 .subckt kakia_core AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10
-+      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
++      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0 PD
 +      O1 A1OUT O2 A2OUT O3
 
 *------------------------------------------------------------------------------
 * Bias
 *------------------------------------------------------------------------------
-XBIAS  AVDD  AVSS  IBIAS VBP   bias
+XBIAS  AVDD  AVSS  IBIAS VBP   BON   BONB  bias
 
 *------------------------------------------------------------------------------
 * Input stage
 *------------------------------------------------------------------------------
 * A1 takes INN, A2 takes INP; each feedback node FB is a Kelvin tap of the
 * string, so OUT - VREF = G (INP - INN).
-XA1    AVDD  AVSS  VBP   INN   FB1   O1    TR1A  TR1B  opamp
-XA2    AVDD  AVSS  VBP   INP   FB2   O2    TR2A  TR2B  opamp
-XSTR   A1OUT A2OUT FB1   FB2   G2H   G4H   G7H   G10H  G2L   G4L   G7L   G10L
+XA1    AVDD  AVSS  VBP   INN   FB1   O1    TR1A  TR1B  CON   CONB  CLPB  BONB  opamp
+XA2    AVDD  AVSS  VBP   INP   FB2   O2    TR2A  TR2B  CON   CONB  CLPB  BONB  opamp
+XSTR   A1OUT A2OUT FB1   FB2   G2E   G4E   G7E   G10E  G2EB  G4EB  G7EB  G10EB
 +      AVDD  AVSS  gain_string
+
 
 *------------------------------------------------------------------------------
 * Difference amplifier
 *------------------------------------------------------------------------------
-XA3    AVDD  AVSS  VBP   INP3  INN3  O3    TR3A  TR3B  opamp
+XA3    AVDD  AVSS  VBP   INP3  INN3  O3    TR3A  TR3B  CON   CONB  CLPB  BONB  opamp
 XDIF   A1OUT A2OUT INN3  INP3  OUT   VREF  AVSS  diff_res
 
 *------------------------------------------------------------------------------
@@ -47,10 +48,31 @@ XDIF   A1OUT A2OUT INN3  INP3  OUT   VREF  AVSS  diff_res
 * R2a, so its DAC's outputs are crossed: a higher code lowers OUT on both.
 XD1    AVDD  AVSS  VBP   TR1B  TR1A
 +      T1H5  T1H4  T1H3  T1H2  T1H1  T1H0  T1L5  T1L4  T1L3  T1L2  T1L1  T1L0
-+      trim_dac6
++      NR1   VBD1  trim_dac6
 XD3    AVDD  AVSS  VBP   TR3A  TR3B
 +      T3H4  T3H3  T3H2  T3H1  T3H0  T3L4  T3L3  T3L2  T3L1  T3L0
-+      trim_dac5
++      NR3   VBD3  trim_dac5
+
+*------------------------------------------------------------------------------
+* Power-down
+*------------------------------------------------------------------------------
+* PD's shifter reads powered down while DVDD is absent, and the sequencer
+* orders the switch drives: bias off (BON), isolate (CON), clamp (CLP), and
+* back in reverse. These cells come after the amplifier's own blocks: each
+* device takes its mismatch draw in netlist order, and the model's block runs
+* rebuild the macro's draw by keeping the order of the blocks above.
+XLPD   DVDD  AVDD  AVSS  VBP   PD    PDH   PDL   ls_pd
+XSEQ   AVDD  AVSS  PDH   BON   BONB  CON   CONB  CLP   CLPB  pd_seq
+
+* The taps open as the clamps close and close as they open.
+XTG2   AVDD  AVSS  G2L   CLP   G2E   G2EB  tap_gate
+XTG4   AVDD  AVSS  G4L   CLP   G4E   G4EB  tap_gate
+XTG7   AVDD  AVSS  G7L   CLP   G7E   G7EB  tap_gate
+XTG10  AVDD  AVSS  G10L  CLP   G10E  G10EB tap_gate
+
+* DAC ties and wake-up assists, the replica being 16 and 8 units
+XW1    AVDD  AVSS  VBP   NR1   VBD1  BON   BONB  dac_wake  replicas=16
+XW3    AVDD  AVSS  VBP   NR3   VBD3  BON   BONB  dac_wake  replicas=8
 
 *------------------------------------------------------------------------------
 * Level shifters
@@ -90,4 +112,10 @@ XW09   TR1A  AVSS  cparasitic  c=10f    $ 70 um, DAC to A1's load
 XW10   TR1B  AVSS  cparasitic  c=10f    $ 70 um
 XW11   TR3A  AVSS  cparasitic  c=10f    $ 70 um, DAC to A3's load
 XW12   TR3B  AVSS  cparasitic  c=10f    $ 70 um
+XW13   CON   AVSS  cparasitic  c=60f    $ 400 um, sequencer to three op-amps
+XW14   CONB  AVSS  cparasitic  c=60f    $ 400 um
+XW15   CLPB  AVSS  cparasitic  c=60f    $ 400 um, sequencer to three op-amps
+XW16   CLP   AVSS  cparasitic  c=30f    $ 200 um, sequencer to the tap gates
+XW17   BON   AVSS  cparasitic  c=60f    $ 400 um, sequencer to bias and two DACs
+XW18   BONB  AVSS  cparasitic  c=75f    $ 500 um, bias, three op-amps and two DACs
 .ends kakia_core

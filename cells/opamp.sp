@@ -1,13 +1,40 @@
 *------------------------------------------------------------------------------
 * opamp.sp  --  two-stage Miller op-amp, self-cascoded first stage
 *------------------------------------------------------------------------------
-.subckt opamp AVDD AVSS VBP INP INN OUT TRA TRB
+.subckt opamp AVDD AVSS VBP INP INN OUT TRA TRB CON CONB CLPB BONB
 
 *------------------------------------------------------------------------------
 * Tail
 *------------------------------------------------------------------------------
 * 1:1 copy of the bias diode, 0.5 uA; Vsd stays above 0.3 V at common mode 1.8 V
 XMT    TAIL  VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u
+
+*------------------------------------------------------------------------------
+* Input switches
+*------------------------------------------------------------------------------
+* Transmission gates in series with both pair gates, open in power-down.
+* They carry no DC current. 2 um nMOS beside 4 um pMOS keep Ron under 5 kOhm
+* over the 0.8 to 1.8 V common mode: 9 nV/rtHz each, and a pole with the
+* pair's gate far above 10 MHz.
+XSNP   INP   CON   GP    AVSS  sg13_hv_nmos  w=2u   l=0.45u
+XSPP   INP   CONB  GP    AVDD  sg13_hv_pmos  w=4u   l=0.45u
+XSNN   INN   CON   GN    AVSS  sg13_hv_nmos  w=2u   l=0.45u
+XSPN   INN   CONB  GN    AVDD  sg13_hv_pmos  w=4u   l=0.45u
+
+*------------------------------------------------------------------------------
+* Clamps
+*------------------------------------------------------------------------------
+* In power-down both gates, the tail and with it the pair's n-well go to
+* AVDD, so every pair device sits at Vsg = Vsb = 0 and ages alike. Equal
+* clamps on GP and GN leak alike; 2 um length keeps that leakage at the
+* 0.5 MOhm tap node far under a microvolt.
+XKP    GP    CLPB  AVDD  AVDD  sg13_hv_pmos  w=1u   l=2u
+XKN    GN    CLPB  AVDD  AVDD  sg13_hv_pmos  w=1u   l=2u
+XKT    TAIL  CLPB  AVDD  AVDD  sg13_hv_pmos  w=1u   l=2u
+* The pair's inner nodes too: through the pair alone, at Vsg = 0, they
+* would take seconds to leave their 2.2 V.
+XKSA   SA    CLPB  AVDD  AVDD  sg13_hv_pmos  w=1u   l=2u
+XKSB   SB    CLPB  AVDD  AVDD  sg13_hv_pmos  w=1u   l=2u
 
 *------------------------------------------------------------------------------
 * Input pair
@@ -17,10 +44,10 @@ XMT    TAIL  VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u
 * holds its drain still and lifts the first stage's gain with no cascode
 * bias line. The wells sit on the tail: on AVDD the pair needed 0.93 V of Vsg
 * and the tail lost saturation at common mode 1.8 V, AVDD 3.0 V.
-XM1A   SA    INN   TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
-XM1B   TRA   INN   SA    TAIL  sg13_hv_pmos  w=100u l=2u
-XM2A   SB    INP   TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
-XM2B   TRB   INP   SB    TAIL  sg13_hv_pmos  w=100u l=2u
+XM1A   SA    GN    TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
+XM1B   TRA   GN    SA    TAIL  sg13_hv_pmos  w=100u l=2u
+XM2A   SB    GP    TAIL  TAIL  sg13_hv_pmos  w=50u  l=5u
+XM2B   TRB   GP    SB    TAIL  sg13_hv_pmos  w=100u l=2u
 
 *------------------------------------------------------------------------------
 * Mirror load
@@ -37,6 +64,12 @@ XM4T   TRB   TRA   LB2   AVSS  sg13_hv_nmos  w=32u  l=4u
 XM4C   LB2   TRA   LB1   AVSS  sg13_hv_nmos  w=4u   l=10u
 XM4B   LB1   TRA   LB0   AVSS  sg13_hv_nmos  w=4u   l=10u
 XM4A   LB0   TRA   AVSS  AVSS  sg13_hv_nmos  w=4u   l=10u
+
+* Both load nodes tied low with the bias off: TRB is stage two's gate, and
+* TRA gets the same switch so that their leakage stays equal. 2 um length
+* holds the leakage at 85 C to a few pA against the DAC's 0.44 nA unit.
+XRA    TRA   BONB  AVSS  AVSS  sg13_hv_nmos  w=0.3u l=2u
+XRB    TRB   BONB  AVSS  AVSS  sg13_hv_nmos  w=0.3u l=2u
 
 *------------------------------------------------------------------------------
 * Second stage

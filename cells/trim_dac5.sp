@@ -2,7 +2,7 @@
 * trim_dac5.sp  --  5-bit offset trim DAC of A3
 *------------------------------------------------------------------------------
 .subckt trim_dac5 AVDD AVSS VBP TRA TRB
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
++ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 NR VBD
 
 *------------------------------------------------------------------------------
 * Reference

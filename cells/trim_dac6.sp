@@ -2,7 +2,7 @@
 * trim_dac6.sp  --  6-bit offset trim DAC of A1
 *------------------------------------------------------------------------------
 .subckt trim_dac6 AVDD AVSS VBP TRA TRB
-+ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0
++ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 NR VBD
 
 *------------------------------------------------------------------------------
 * Reference

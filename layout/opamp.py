@@ -29,6 +29,10 @@ STAGE2_N    = dict(w=80.0,  l=3.0,  segments=1, finger_max=10.0)  # XM6
 STAGE2_P    = dict(w=10.0,  l=2.5,  segments=1, finger_max=10.0)  # XM7, each copy
 STAGE2_P_COUNT = 5                                                 # XM7 m
 TAIL        = dict(w=10.0,  l=2.5,  segments=1, finger_max=10.0)  # XMT
+SWITCH_N    = dict(w=2.0,   l=0.45, segments=1, finger_max=2.0)   # XSNP, XSNN
+SWITCH_P    = dict(w=4.0,   l=0.45, segments=1, finger_max=4.0)   # XSPP, XSPN
+CLAMP       = dict(w=1.0,   l=2.0,  segments=1, finger_max=1.0)   # XKP, XKN, XKT, XKSA, XKSB
+LOAD_TIE    = dict(w=0.3,   l=2.0,  segments=1, finger_max=0.3)   # XRA, XRB
 CC_SIDE     = 36.7                                                 # XCC w = l
 RZ_DEVICE   = "rppd"                                               # XRZ
 RZ_W        = 0.5                                                  # XRZ w
@@ -57,9 +61,9 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
           "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
           "Metal3.pin": (30, 2), "Metal3.label": (30, 25)}
 
-PORTS = ["AVDD", "AVSS", "VBP", "INP", "INN", "OUT", "TRA", "TRB"]
-TRUNKS = ["OUT", "TRB", "AVDD", "VBP", "TAIL", "INP", "INN", "SA", "SB",
-          "TRA", "LA2", "LA1", "LA0", "LB2", "LB1", "LB0", "AVSS"]
+PORTS = ["AVDD", "AVSS", "VBP", "INP", "INN", "OUT", "TRA", "TRB", "CON", "CONB", "CLPB", "BONB"]
+TRUNKS = ["OUT", "TRB", "AVDD", "VBP", "TAIL", "INP", "INN", "GP", "GN", "SA", "SB",
+          "TRA", "LA2", "LA1", "LA0", "LB2", "LB1", "LB0", "CON", "CONB", "CLPB", "BONB", "AVSS"]
 
 #------------------------------------------------------------------------------
 # Layout and shape helpers
@@ -160,7 +164,8 @@ def mos_row(kind, x0, y0, segments):
         cell = place(pcell, params, x, y0)
         active = shapes_of(cell, "Activ", x, y0)[0]
         height = max(height, active.height())
-        metal = [box for box in shapes_of(cell, "Metal1", x, y0) if box.height() > 1.0]
+        metal = [box for box in shapes_of(cell, "Metal1", x, y0)
+                 if box.height() > min(1.0, 0.5 * active.height()) and box.bottom >= active.bottom - 0.2]
         polys = shapes_of(cell, "GatPoly", x, y0)
         for n, box in enumerate(metal):
             strips.append((box.center().x, source if n % 2 == 0 else drain))
@@ -171,7 +176,9 @@ def mos_row(kind, x0, y0, segments):
             rect("GatPoly", box.left, y0 - 0.80, box.right, box.bottom + 0.01)
         rect("GatPoly", left, y0 - 0.80, right, y0 - 0.40)
         xc = left + 0.15
-        while xc + 0.16 <= right - 0.15 + 1e-9:
+        if xc + 0.16 > right - 0.15 + 1e-9:
+            xc = (left + right) / 2 - 0.08      # a short gate takes one centred contact
+        while xc + 0.16 <= right - 0.07 + 1e-9:
             rect("Cont", xc, y0 - 0.68, xc + 0.16, y0 - 0.52)
             xc += 0.50
         rect("Metal1", left, y0 - 0.74, right, y0 - 0.46)
@@ -283,10 +290,10 @@ def via_stack(bottom, top_layer, x, y):
 #------------------------------------------------------------------------------
 # Segments
 #------------------------------------------------------------------------------
-m1a = expand(PAIR_SOURCE, "INN", "TAIL", "SA",  "XM1A")
-m2a = expand(PAIR_SOURCE, "INP", "TAIL", "SB",  "XM2A")
-m1b = expand(PAIR_DRAIN,  "INN", "SA",   "TRA", "XM1B")
-m2b = expand(PAIR_DRAIN,  "INP", "SB",   "TRB", "XM2B")
+m1a = expand(PAIR_SOURCE, "GN", "TAIL", "SA",  "XM1A")
+m2a = expand(PAIR_SOURCE, "GP", "TAIL", "SB",  "XM2A")
+m1b = expand(PAIR_DRAIN,  "GN", "SA",   "TRA", "XM1B")
+m2b = expand(PAIR_DRAIN,  "GP", "SB",   "TRB", "XM2B")
 pair = pair_rows(m1b, m2b, PAIR_DRAIN) + pair_rows(m1a, m2a, PAIR_SOURCE)
 
 # mirror load, one row a level of the stacks
@@ -298,7 +305,11 @@ for level, source3, drain3, source4, drain4 in (("A", "AVSS", "LA0", "AVSS", "LB
                                                 ("C", "LA1",  "LA2", "LB1",  "LB2")):
     levels[level] = (expand(LOAD_STACK, "TRA", source3, drain3, "XM3" + level),
                      expand(LOAD_STACK, "TRA", source4, drain4, "XM4" + level))
+# input switches' nMOS and the load ties, mirrored about the row's centre
+switch_n = (expand(LOAD_TIE, "BONB", "AVSS", "TRA", "XRA") + expand(SWITCH_N, "CON", "INP", "GP", "XSNP")
+            + expand(SWITCH_N, "CON", "INN", "GN", "XSNN") + expand(LOAD_TIE, "BONB", "AVSS", "TRB", "XRB"))
 nmos_rows = [
+    with_dummies(switch_n, SWITCH_N, "AVSS"),
     expand(STAGE2_N, "TRB", "AVSS", "OUT", "XM6"),
     with_dummies(levels["A"][0] + levels["A"][1], LOAD_STACK, "AVSS"),
     with_dummies(levels["B"][1] + levels["B"][0], LOAD_STACK, "AVSS"),
@@ -310,6 +321,13 @@ nmos_rows = [
 xm7 = [segment for _ in range(STAGE2_P_COUNT) for segment in expand(STAGE2_P, "VBP", "AVDD", "OUT", "XM7")]
 half = len(xm7) // 2
 pmos_row = with_dummies(xm7[:half] + expand(TAIL, "VBP", "AVDD", "TAIL", "XMT") + xm7[half:], STAGE2_P, "AVDD")
+
+# input switches' pMOS and the power-down clamps, mirrored about XKT
+switch_p = (expand(CLAMP, "CLPB", "AVDD", "SA", "XKSA") + expand(CLAMP, "CLPB", "AVDD", "GN", "XKN")
+            + expand(SWITCH_P, "CONB", "INN", "GN", "XSPN") + expand(CLAMP, "CLPB", "AVDD", "TAIL", "XKT")
+            + expand(SWITCH_P, "CONB", "INP", "GP", "XSPP") + expand(CLAMP, "CLPB", "AVDD", "GP", "XKP")
+            + expand(CLAMP, "CLPB", "AVDD", "SB", "XKSB"))
+switch_row = with_dummies(switch_p, SWITCH_P, "AVDD")
 
 #------------------------------------------------------------------------------
 # Floorplan
@@ -346,15 +364,17 @@ pair_ring_top, pair_right = ringed_rows("p", "ntap1", "TAIL", pair_ring_bottom, 
 rect("NWell", x_ring - WELL_MARGIN, well_bottom, pair_right + WELL_MARGIN, pair_ring_top + WELL_MARGIN)
 
 #------------------------------------------------------------------------------
-# Tail and XM7: n-well on AVDD
+# Input switches, clamps, tail and XM7: n-well on AVDD
 #------------------------------------------------------------------------------
+# well ties below and above the two rows, since LU.a allows 20 um
 avdd_well = pair_ring_top + WELL_MARGIN + WELL_SPACE
-y_top_row = avdd_well + WELL_MARGIN + row_depth(pmos_row)
-p_top, p_right = mos_row("p", x_rows, y_top_row, pmos_row)
+y_ntap_low = avdd_well + WELL_MARGIN
+p_top, p_right = stack_rows("p", x_rows, y_ntap_low + TAP_WIDTH + 0.5, [switch_row, pmos_row])
 y_ntap = p_top + 1.0
-place("ntap1", {"w": um(p_right - x_ring), "l": um(TAP_WIDTH)}, x_ring, y_ntap)
-via("Via1", x_ring + 1.0, y_ntap + TAP_WIDTH / 2)
-to_trunk("AVDD", x_ring + 1.0, y_ntap + TAP_WIDTH / 2)
+for y in (y_ntap_low, y_ntap):
+    place("ntap1", {"w": um(p_right - x_ring), "l": um(TAP_WIDTH)}, x_ring, y)
+    via("Via1", x_ring + 1.0, y + TAP_WIDTH / 2)
+    to_trunk("AVDD", x_ring + 1.0, y + TAP_WIDTH / 2)
 avdd_top = y_ntap + TAP_WIDTH + WELL_MARGIN
 rect("NWell", x_ring - WELL_MARGIN, avdd_well, p_right + WELL_MARGIN, avdd_top)
 

@@ -246,8 +246,8 @@ for x in (REF_X, XMN2_X):
     gate_contacts(x + 0.8, x + MN_L - 0.2, MIRROR_Y + MN_W + 0.6)
     rect("Metal1", x + 0.07, MIRROR_Y - 3.5, x + 0.23, MIRROR_Y + 0.1)
 
-# NR: both gates, XMN1's drain, XMR's drain
-rect("Metal1", REF_X + 0.6, MIRROR_Y + MN_W + 0.4, XMN2_X + MN_L + 0.2, MIRROR_Y + MN_W + 0.8)
+# NR: both gates, XMN1's drain, XMR's drain; a pin for the power-down tie
+pin("Metal1", "NR", REF_X + 0.6, MIRROR_Y + MN_W + 0.4, XMN2_X + MN_L + 0.2, MIRROR_Y + MN_W + 0.8)
 rect("Metal1", REF_X + MN_L + 0.45, MIRROR_Y + MN_W - 0.1, REF_X + MN_L + 0.61, MIRROR_Y + MN_W + 0.8)
 rect("Metal1", REF_X + MR_L + 0.45, MIRROR_Y + MN_W + 0.4, REF_X + MR_L + 0.61, XMR_Y + 0.1)
 
@@ -279,6 +279,8 @@ pin("Metal1", "AVSS", ARRAY_X - 0.75, 2.08, XMN2_X + MN_L + 0.75, 2.92)
 
 for net, x in TRUNK_X.items():
     rect("Metal3", x - 0.5, JOG_Y[net] - 0.5, x + 0.5, ARRAY_TOP)
+# the units' gate line, for the power-down tie and the wake-up assist
+pin("Metal3", "VBD", TRUNK_X["VBD"] - 0.5, ARRAY_TOP - 2.0, TRUNK_X["VBD"] + 0.5, ARRAY_TOP)
 pin("Metal3", "AVDD", TRUNK_X["AVDD"] - 0.5, JOG_Y["AVDD"] - 0.5, TRUNK_X["AVDD"] + 0.5, JOG_Y["AVDD"] + 2.0)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

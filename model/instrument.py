@@ -24,7 +24,8 @@ INTEGERS   = ("gain", "c1", "c3")
 PARAMETERS = INTEGERS + ("g2", "g4", "g7", "g10",
                          "w1_0", "w1_1", "w1_2", "w1_3", "w1_4", "w1_5",
                          "w3_0", "w3_1", "w3_2", "w3_3", "w3_4",
-                         "vos12", "vos3", "r3r2", "gbw", "en", "fc", "iq", "rout")
+                         "vos12", "vos3", "r3r2", "gbw", "en", "fc", "iq", "rout",
+                         "vpd", "iq_pd", "rpd")
 
 _TROUBLE = re.compile(r"error|abort|fatal|out of bounds|singular|too small|no such|not found|"
                       r"cannot|can't|unknown|invalid", re.IGNORECASE)
@@ -181,7 +182,7 @@ class ModelInstrument:
                 f"VVREF  reference 0         {half:.17g}\n"
                 f"RREF   reference VREF      1k\n"
                 f"IBIAS  IBIAS     0         {IBIAS:g}\n"
-                f"\nNDUT   AVDD AVSS INP INN VREF OUT IBIAS {MODEL}\n"
+                f"\n* awake\nVPD    PD        0         0\nNDUT   AVDD AVSS INP INN VREF OUT IBIAS PD {MODEL}\n"
                 f"COUT   OUT       0         10p\n"
                 f".end\n")
 

@@ -7,9 +7,9 @@
 // bit k of a code
 `define BIT(code, k) (((code) >> (k)) & 1)
 
-module kakia_model(AVDD, AVSS, INP, INN, VREF, OUT, IBIAS);
-    inout AVDD, AVSS, INP, INN, VREF, OUT, IBIAS;
-    electrical AVDD, AVSS, INP, INN, VREF, OUT, IBIAS;
+module kakia_model(AVDD, AVSS, INP, INN, VREF, OUT, IBIAS, PD);
+    inout AVDD, AVSS, INP, INN, VREF, OUT, IBIAS, PD;
+    electrical AVDD, AVSS, INP, INN, VREF, OUT, IBIAS, PD;
     electrical noise_in, settled;
 
     //--------------------------------------------------------------------------
@@ -53,6 +53,13 @@ module kakia_model(AVDD, AVSS, INP, INN, VREF, OUT, IBIAS);
     parameter real    iq    = 9.7e-6    from [0:inf);
     parameter real    rout  = 10.0      from (0:inf);
 
+    // power-down: PD's threshold (half of DVDD), the AVDD current, and the
+    // path that holds the released OUT to VREF (R3a, R2a, the string, R2b
+    // and R3b in series)
+    parameter real    vpd   = 0.6       from (0:inf);
+    parameter real    iq_pd = 4e-9      from [0:inf);
+    parameter real    rpd   = 10e6      from (0:inf);
+
     // The bias pin is a pMOS diode to AVDD in the macro. A fixed 2 MOhm
     // stands for it, about 1 V at the 500 nA the bench pulls out.
     localparam real   rbias = 2e6;
@@ -67,6 +74,7 @@ module kakia_model(AVDD, AVSS, INP, INN, VREF, OUT, IBIAS);
     real offset_a3;     // at A3's input
     real target;        // settled V(OUT) - V(VREF)
     real tau;           // one pole at gbw/g
+    real asleep;        // 0 awake, 1 powered down, smooth between
 
     analog begin
         case (gain)
@@ -95,9 +103,12 @@ module kakia_model(AVDD, AVSS, INP, INN, VREF, OUT, IBIAS);
         tau    = g / (`M_TWO_PI * gbw);
         I(settled) <+ V(settled) - target + ddt(tau * V(settled));
 
-        // output about VREF, supply and bias
-        I(OUT, AVSS)   <+ (V(OUT, VREF) - V(settled)) / rout;
-        I(AVDD, AVSS)  <+ iq;
-        I(AVDD, IBIAS) <+ V(AVDD, IBIAS) / rbias;
+        // Output about VREF, supply and bias. Powered down, OUT hangs from
+        // VREF through rpd and the bias pin is let go; the wake-up itself is
+        // not modelled.
+        asleep = 0.5 * (1 + tanh((V(PD, AVSS) - vpd) / 0.05));
+        I(OUT, AVSS)   <+ (1 - asleep) * (V(OUT, VREF) - V(settled)) / rout + asleep * V(OUT, VREF) / rpd;
+        I(AVDD, AVSS)  <+ (1 - asleep) * iq + asleep * iq_pd;
+        I(AVDD, IBIAS) <+ (1 - asleep) * V(AVDD, IBIAS) / rbias;
     end
 endmodule

@@ -12,6 +12,8 @@ from trim.oplog import fallbacks
 from trim.procedure import InstrumentError
 
 BLOCKS      = Path(__file__).resolve().parent / "blocks"
+TOP         = Path(__file__).resolve().parent.parent / "cells" / "kakia.sp"
+RIG         = Path(__file__).resolve().parent.parent / "benches" / "rig.sp"
 DECKS       = ("ratios", "openloop", "loop")
 A1_BITS     = 6
 A3_BITS     = 5
@@ -38,10 +40,12 @@ class BlockError(Exception):
 #------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
-def run_deck(name, header, netlist, folder):
-    """Figures printed by block deck name, with header and netlist put after its title."""
+def run_deck(name, header, netlist, folder, whole=False):
+    """Figures printed by block deck name, with header and netlist put after
+    its title, and with whole the macro's top level and the benches' rig."""
     lines = (BLOCKS / f"{name}.sp").read_text().splitlines(keepends=True)
-    deck = lines[0] + f'.include "{Path(header).resolve()}"\n.include "{Path(netlist).resolve()}"\n' + "".join(lines[1:])
+    includes = [Path(header).resolve(), Path(netlist).resolve()] + ([TOP, RIG] if whole else [])
+    deck = lines[0] + "".join(f'.include "{path}"\n' for path in includes) + "".join(lines[1:])
     folder = Path(folder) / name
     runner = NgspiceInstrument(header, netlist, folder)
     try:
@@ -165,6 +169,17 @@ def parameters(found):
     return model, offsets
 
 
+def power_down(header, netlist, folder):
+    """kakia_model's power-down parameters from the whole macro held powered
+    down: a transient of some minutes, so the agreement bench, which has no
+    use for them, leaves them out."""
+    found = run_deck("powerdown", header, netlist, folder, whole=True)
+    iq_pd, rpd = need(found, "iq_pd_na"), need(found, "rpd_mohm")
+    if not 0 < iq_pd < 1e3 or not 0 < rpd < 1e3:
+        raise BlockError(f"power-down current {iq_pd:g} nA or released output {rpd:g} MOhm out of range")
+    return {"iq_pd": iq_pd * 1e-9, "rpd": rpd * 1e6}
+
+
 def measure(header, netlist, folder):
     """(kakia_model parameters, block offsets, raw figures) at the header's corner and draw."""
     found = block_runs(header, netlist, folder)
@@ -186,6 +201,8 @@ def report(model, offsets, found):
               ("vn_1k_nv", need(found, "loop.noise_nv_2")),
               ("r2_unit_out_nv", need(found, "loop.r2_unit_out_nv")),
               ("iq_ua", model["iq"] * 1e6), ("rout_ohm", model["rout"])]
+    if "iq_pd" in model:
+        lines += [("iq_pd_na", model["iq_pd"] * 1e9), ("rpd_mohm", model["rpd"] / 1e6)]
     return lines
 
 
@@ -201,6 +218,8 @@ def main():
     try:
         model, offsets, found = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         Path(os.environ["SIGNOFF_DIR"]) / "blocks")
+        model |= power_down(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            Path(os.environ["SIGNOFF_DIR"]) / "blocks")
     except BlockError as error:
         print(f"model_params stopped: {error}", file=sys.stderr)
         return 1

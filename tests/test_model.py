@@ -113,6 +113,11 @@ def test_deck_supply_current(deck_log):
     assert printed(deck_log, "iq_a") == pytest.approx(PARAMS["iq"] + 500e-9, rel=1e-6)
 
 
+def test_deck_power_down(deck_log):
+    assert printed(deck_log, "iq_pd_a") == pytest.approx(PARAMS["iq_pd"], rel=1e-6)
+    assert printed(deck_log, "out_pd") == pytest.approx(-10e-9 * PARAMS["rpd"], rel=1e-4)
+
+
 def test_deck_pole_at_gbw_over_gain(deck_log):
     assert printed(deck_log, "f3db_hz") == pytest.approx(PARAMS["gbw"] / PARAMS["g10"], rel=5e-3)
 

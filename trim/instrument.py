@@ -48,7 +48,7 @@ class FakeInstrument:
 # Bench around the top
 #------------------------------------------------------------------------------
 PORTS         = ("AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 "
-                 "T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0").split()
+                 "T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0 PD").split()
 GAIN_PINS     = {2: "G2", 4: "G4", 7: "G7", 10: "G10"}
 RIG           = "benches/rig.sp"
 RAIL_MARGIN   = 0.3             # V, from either rail
@@ -146,6 +146,7 @@ class NgspiceInstrument:
         text += "RREF   reference VREF 1k\n"
         text += "\n* gain and trim pins, held\n"
         text += "".join(f"X{pin:<5s} {pin} dpin start={int(high)} end={int(high)}\n" for pin, high in levels.items())
+        text += "XPD    PD dpin start=0 end=0\n"
         text += "\nXDUT " + " ".join(PORTS) + " kakia\n"
         text += "COUT   OUT 0 10p\n"
         if self.previous:

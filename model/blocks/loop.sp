@@ -14,7 +14,7 @@ VAVDD  AVDD  0     {vdd}
 IBIAS  IBX   0     500n
 RBIAS  IBX   0     1g
 VPIN   IBIAS IBX   0
-XBIAS  AVDD  0     IBIAS VBP   bias
+XBIAS  AVDD  0     IBIAS VBP   AVDD  0     bias
 
 * INN and VREF on CM, INP on VD above it
 VCM    CM    0     {vdd/2}
@@ -23,15 +23,15 @@ VD     INP   CM    dc 0 ac 1
 *------------------------------------------------------------------------------
 * Input stage, gain 10
 *------------------------------------------------------------------------------
-XA1    AVDD  0     VBP   CM    FB1   A1OUT TR1A  TR1B  opamp
-XA2    AVDD  0     VBP   INP   FB2   A2OUT TR2A  TR2B  opamp
+XA1    AVDD  0     VBP   CM    FB1   A1OUT TR1A  TR1B  AVDD  0     AVDD  0     opamp
+XA2    AVDD  0     VBP   INP   FB2   A2OUT TR2A  TR2B  AVDD  0     AVDD  0     opamp
 XSTR   A1OUT A2OUT FB1   FB2   0     0     0     AVDD  AVDD  AVDD  AVDD  0
 +      AVDD  0     gain_string
 
 *------------------------------------------------------------------------------
 * Difference amplifier
 *------------------------------------------------------------------------------
-XA3    AVDD  0     VBP   INP3  INN3  OUT   TR3A  TR3B  opamp
+XA3    AVDD  0     VBP   INP3  INN3  OUT   TR3A  TR3B  AVDD  0     AVDD  0     opamp
 XDIF   A1OUT A2OUT INN3  INP3  OUT   CM    0     diff_res
 CL     OUT   0     10p
 
@@ -60,10 +60,10 @@ BB     TB    0     V = v(AVDD) - v(T)
 
 XD1    AVDD  0     VBP   TR1B  TR1A
 +      T15   T14   T13   T12   T11   T10   B15   B14   B13   B12   B11   B10
-+      trim_dac6
++      NR1   VBD1  trim_dac6
 XD3    AVDD  0     VBP   TR3A  TR3B
 +      T34   T33   T32   T31   T30   B34   B33   B32   B31   B30
-+      trim_dac5
++      NR3   VBD3  trim_dac5
 
 XP10   AVDD  SEL   T10   B10   steer  mid=0  point=2
 XP11   AVDD  SEL   T11   B11   steer  mid=0  point=3

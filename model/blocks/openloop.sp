@@ -8,7 +8,7 @@
 VDD    AVDD  0     {vdd}
 IB     IB    0     500n
 RB     IB    0     1g
-XB     AVDD  0     IB    VBP   bias
+XB     AVDD  0     IB    VBP   AVDD  0     bias
 
 *------------------------------------------------------------------------------
 * Op-amp, loop closed at DC only
@@ -16,7 +16,8 @@ XB     AVDD  0     IB    VBP   bias
 * The servo (1 GOhm, 1 mF) holds OUT at INP's level, so the AC source sees
 * the open loop. The string (2 MOhm to A2OUT) and R2a (2 MOhm to A3's
 * virtual ground) end at half supply, where A2 and A3 hold them at rest.
-XA     AVDD  0     VBP   INP   INN   OUT   TRA   TRB   opamp
+* awake: connected, unclamped, biased
+XA     AVDD  0     VBP   INP   INN   OUT   TRA   TRB   AVDD  0     AVDD  0     opamp
 VIN    INP   0     dc {vdd/2} ac 1
 RF     OUT   INN   1g
 CF     INN   0     1m

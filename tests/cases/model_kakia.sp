@@ -10,6 +10,7 @@ KAKIA model at unequal test parameters
 + w3_0=300u   w3_1=640u   w3_2=1.22m  w3_3=2.55m  w3_4=4.9m
 + vos12=0.7m  vos3=-1.1m  r3r2=1.02
 + gbw=250k    en=120n     fc=200      iq=9.5u     rout=20
++ iq_pd=7n    rpd=8meg
 
 *------------------------------------------------------------------------------
 * Supplies, bridge and load
@@ -21,7 +22,10 @@ VD     INP       INN     dc 0 ac 1 pwl(0 0 1u 0 1.001u 10m)
 VVREF  VREF      0       1.65
 IBIAS  IBIAS     0       500n
 
-NDUT   AVDD AVSS INP INN VREF OUT IBIAS kakia
+VPD    PD        0       0
+NDUT   AVDD AVSS INP INN VREF OUT IBIAS PD kakia
+* 10 nA out of OUT, set in the power-down run
+ILOAD  OUT       0       0
 COUT   OUT       0       10p
 CSAMP  OUT       0       2p
 
@@ -87,5 +91,15 @@ let vo = v(out) - v(vref)
 meas tran v_before find vo at=0.9u
 meas tran v_tau find vo at=$&t_tau
 print v_before v_tau
+
+* powered down: the bias source off, since the pin is let go, and 10 nA out
+* of the released OUT
+alter vpd dc = 1.2
+alter ibias dc = 0
+alter iload dc = 10n
+op
+let iq_pd_a = -i(vavdd)
+let out_pd = v(out) - v(vref)
+print iq_pd_a out_pd
 .endc
 .end
