@@ -41,6 +41,17 @@ XT32   T3_2  dpin  end=0
 XT31   T3_1  dpin  end=0
 XT30   T3_0  dpin  end=0
 
+* starting point (nodeset.inc) at these pins and bridge, at the header's
+* temperature, which the control section sets
+.param gain        = 10
+.param code1       = 32
+.param code3       = 16
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+.include nodeset.inc
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
@@ -59,6 +70,10 @@ RCK    AVDD  CK    100
 
 .control
 set num_threads=1
+
+* starting point at the header's temperature (nodeset.inc)
+alterparam temperature=$temp
+reset
 
 * gain 10 at mid codes; a run at any other setting fails its own rows
 set core = "xdut.xcore"

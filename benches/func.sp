@@ -99,6 +99,18 @@ RT32   DT32  T3_2  1k
 RT31   DT31  T3_1  1k
 RT30   DT30  T3_0  1k
 
+* starting point (nodeset.inc): at the operating point d_cosim holds its
+* outputs at 0, which closes gain 2 (crossed inverted) and leaves both codes
+* at 0; the control section sets the header's temperature
+.param gain        = 2
+.param code1       = 0
+.param code3       = 0
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+.include nodeset.inc
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  kakia
@@ -124,6 +136,10 @@ RRST   DRST  RST   100
 
 .control
 set num_threads=1
+
+* starting point at the header's temperature (nodeset.inc)
+alterparam temperature=$temp
+reset
 save v(smp) v(inp) v(inn) v(avdd)
 save v(xdut.xcore.g2h) v(xdut.xcore.g4h) v(xdut.xcore.g7h) v(xdut.xcore.g10h)
 tran 0.2u 1700u

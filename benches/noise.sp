@@ -28,12 +28,24 @@ RVREF  CM    VREF  1k
 *------------------------------------------------------------------------------
 * TMSB drives the top bit of each code and TLSB every other bit, so the
 * runs at mid codes (32, 16), top codes (63, 31) and zero codes share them.
+* The control section sets code1, code3 and the temperature by alterparam
+* and reset, so that the pins and the starting point of nodeset.inc move
+* together.
+.param gain        = 10
+.param code1       = 32
+.param code3       = 16
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+.include nodeset.inc
+
 XG2    G2    dpin  end=0
 XG4    G4    dpin  end=0
 XG7    G7    dpin  end=0
 XG10   G10   dpin  start=1  end=1
-VMSB   DMSB  0     {dvdd}
-VLSB   DLSB  0     0
+VMSB   DMSB  0     {dvdd*(code1 >= 32)}
+VLSB   DLSB  0     {dvdd*(code1 == 63)}
 RMSB   DMSB  TMSB  1k
 RLSB   DLSB  TLSB  1k
 
@@ -55,11 +67,13 @@ RCK    AVDD  CK    100
 
 .control
 set num_threads=1
+
+* starting point at the header's temperature (nodeset.inc); each setting
+* below is applied by reset
+alterparam temperature=$temp
+
 set core = "xdut.xcore"
 set gain = 10
-op
-let supply = v(dvdd)
-set dvdd_level = "$&supply"
 
 * Totals are kept as variables, since a vector lives in one plot only.
 set latch_total = 0
@@ -71,16 +85,9 @@ set vn_worst = 0
 foreach c1 32 63 0
   let code = floor($c1/2)
   set c3 = "$&code"
-  if $c1 ge 32
-    alter @vmsb[dc] = $dvdd_level
-  else
-    alter @vmsb[dc] = 0
-  end
-  if $c1 eq 63
-    alter @vlsb[dc] = $dvdd_level
-  else
-    alter @vlsb[dc] = 0
-  end
+  alterparam code1=$c1
+  alterparam code3=$c3
+  reset
 
   * conditions
   op

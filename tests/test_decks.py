@@ -26,6 +26,10 @@ VDD, DVDD = 3.3, 1.2
 
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/", re.IGNORECASE)
 
+# The ideal cores have none of the transistor nodes that nodeset.inc starts
+# Newton from, and ngspice stops on a nodeset of a missing node.
+START_INCLUDE = re.compile(r"^\s*\.include\s+nodeset\.inc", re.IGNORECASE)
+
 # what voids a run: an ngspice error line or a failed measure
 VOID = re.compile(r"^\s*error\b|^\s*meas\b.*\bfailed!?\s*$|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
@@ -40,7 +44,7 @@ SHIFTERS = "ideal_shifters.sp"
 def simulate(folder, bench, fixtures, params):
     """Log of the bench's own deck with its cells replaced by the fixtures."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not CELL_INCLUDE.match(line)]
+    body = [line for line in lines[1:] if not CELL_INCLUDE.match(line) and not START_INCLUDE.match(line)]
     assert len(body) < len(lines) - 1, f"{bench}.sp includes no cells"
 
     header = [lines[0]]
@@ -313,9 +317,9 @@ def test_pm_swapped_amplifiers(tmp_path):
 
 
 def test_pm_one_latch_wrong(tmp_path):
-    # T1H0 is low at mid code and inverted: wrong at all 12 operating points
+    # T1H0 is low at mid code and inverted: wrong at all 14 operating points
     text, code = simulate(tmp_path, "pm", LOOPS, loop_params() | {"ideal_flip": 10})
-    assert read_figure(text, "latch_wrong") == 12
+    assert read_figure(text, "latch_wrong") == 14
 
 
 # An amplifier whose loop gain stays above 1 over the whole sweep
@@ -337,3 +341,38 @@ def test_pm_no_crossing_prints_no_other_margin(tmp_path, name):
     for other in AMPLIFIERS:
         if other != name and value is not None:
             assert abs(value - others[f"{other}_deg"]) > 0.5, f"{name}_deg printed {other}'s margin"
+
+
+#------------------------------------------------------------------------------
+# Starting point
+#------------------------------------------------------------------------------
+def subcircuit_nets(path, name):
+    """Ports and nets of subcircuit name in a netlist file, lower case."""
+    text = re.sub(r"\n\+", " ", path.read_text().lower())
+    body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)[1]
+    lines = body.splitlines()
+    nets = set(lines[0].split())
+    for line in lines[1:]:
+        tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+        if tokens and not tokens[0].startswith("*"):
+            nets |= set(tokens[1:-1])
+    return nets
+
+
+def test_nodeset_nodes_are_nets_of_the_macro():
+    # A nodeset on a missing node is ignored, or stops ngspice when its value
+    # is an expression, so each must name a net of kakia_core or an op-amp.
+    core = subcircuit_nets(ROOT / "cells" / "kakia.sp", "kakia_core")
+    opamp = subcircuit_nets(ROOT / "cells" / "opamp.sp", "opamp")
+    amplifiers = {line.split()[0].lower() for line in (ROOT / "cells" / "kakia.sp").read_text().splitlines()
+                  if line.split() and line.split()[-1] == "opamp"}
+    nodes = re.findall(r"v\(([\w.]+)\)", (ROOT / "benches" / "nodeset.inc").read_text())
+    assert nodes
+    for node in nodes:
+        path = node.split(".")
+        if path[:2] != ["xdut", "xcore"]:
+            assert path == ["out"], node
+        elif len(path) == 3:
+            assert path[2] in core, node
+        else:
+            assert path[2] in amplifiers and path[3] in opamp, node

@@ -87,8 +87,29 @@ VLSD   LSD   0     {dvdd}
 XLSH   LSD   LSHA  0     LSD   LSH   LSHB  ls_up
 XLSL   LSD   LSLA  0     0     LSL   LSLB  ls_up
 
+*------------------------------------------------------------------------------
+* Starting point
+*------------------------------------------------------------------------------
+* The rough values of benches/nodeset.inc, at rest and mid codes: from zero
+* each operating point of the extracted op-amps took some 12 s of gmin
+* stepping. The control section sets the temperature from the header.
+.param temperature = 27
+.param cooling     = {27 - temperature}
+.nodeset v(xa1.tail)={vdd/2 + 0.63 + 0.0015*cooling}
+.nodeset v(xa2.tail)={vdd/2 + 0.63 + 0.0015*cooling}
+.nodeset v(xa3.tail)={vdd/2 + 0.63 + 0.0015*cooling}
+.nodeset v(tr1a)={0.78 + 0.0012*cooling}  v(tr1b)={0.56 + 0.0012*cooling}
+.nodeset v(tr2a)={0.78 + 0.0012*cooling}  v(tr2b)={0.56 + 0.0012*cooling}
+.nodeset v(tr3a)={0.78 + 0.0012*cooling}  v(tr3b)={0.56 + 0.0012*cooling}
+.nodeset v(vbp)={vdd - 0.71 - 0.001*cooling}
+.nodeset v(fb1)={vdd/2}   v(fb2)={vdd/2}   v(out)={vdd/2}
+.nodeset v(inn3)={vdd/2}  v(inp3)={vdd/2}
+
 .control
 set num_threads=1
+alterparam temperature=$temp
+reset
+
 * The header's reltol of 1e-4 let Newton stop up to 14 uV short on a
 * Kelvin tap after a step; the bit weights need it tighter.
 option reltol=1e-6 vntol=1e-9
