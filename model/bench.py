@@ -11,7 +11,7 @@ from pathlib import Path
 from model.instrument import ModelInstrument
 from model.params import A1_BITS, A1_MID, A3_BITS, A3_MID, BlockError, dac_shift, measure, step
 from trim import procedure
-from trim.bench import report
+from trim.bench import notes, report
 from trim.instrument import NgspiceInstrument
 from trim.procedure import InstrumentError, TrimError
 
@@ -93,7 +93,8 @@ def agreement(header, netlist, folder, vdd):
     params, blocks, _ = measure(header, netlist, folder / "blocks")
 
     # trim on the transistors, this sample
-    result = procedure.run(NgspiceInstrument(header, netlist, folder / "trim"))
+    instrument = NgspiceInstrument(header, netlist, folder / "trim")
+    result = procedure.run(instrument)
 
     # The offsets are the tester's, from the mid-code readings. The blocks'
     # own must agree with them, or the blocks did not get the macro's draw.
@@ -109,7 +110,7 @@ def agreement(header, netlist, folder, vdd):
         mid = model.reading(GAIN, A1_MID, A3_MID)
 
     split = parts(params, result, trimmed, mid)
-    comments = procedure.describe(result) + describe(params, result)
+    comments = procedure.describe(result) + notes(instrument) + describe(params, result)
     comments += [f"blocks' vOS2 - vOS1 {(blocks['vos2'] - blocks['vos1']) * 1e6:+.1f} uV against the readings' "
                  f"{result.d * 1e6:+.1f} uV; vOS3 {blocks['vos3'] * 1e6:+.1f} uV against {result.v3 * 1e6:+.1f} uV"]
     comments += [f"model at gain {GAIN}: {mid * 1e3:+.4f} mV at mid codes, {trimmed * 1e3:+.4f} mV at the codes set",

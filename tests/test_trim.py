@@ -9,8 +9,7 @@ from pathlib import Path
 import pytest
 
 from trim import bench, procedure
-from trim.instrument import (FakeInstrument, NgspiceInstrument, interpret, node_voltages, read_figure,
-                             starting_point)
+from trim.instrument import FakeInstrument, NgspiceInstrument, interpret, read_figure
 from trim.procedure import S1_NOMINAL, S3_NOMINAL, InstrumentError, TrimError, step_at_input
 
 CASES = Path(__file__).parent / "cases"
@@ -334,7 +333,8 @@ def test_deck_includes_and_instance(tmp_path):
     deck = instrument.deck(10, 37, 5).splitlines()
     includes = [line for line in deck if line.startswith(".include")]
     assert includes == ['.include "/signoff/header.spice"', '.include "/signoff/cells.spice"',
-                        f'.include "{Path.cwd() / "cells/kakia.sp"}"', f'.include "{Path.cwd() / "benches/rig.sp"}"']
+                        f'.include "{Path.cwd() / "cells/kakia.sp"}"', f'.include "{Path.cwd() / "benches/rig.sp"}"',
+                        f'.include "{Path.cwd() / "benches/nodeset.inc"}"']
     assert XDUT in deck
     assert not any(line.startswith(".temp") for line in deck)
     assert "set num_threads=1" in deck
@@ -347,9 +347,9 @@ def test_deck_pin_levels(tmp_path):
     assert len(pin_levels(deck)) == 15
     assert high == {"G10", "T1_5", "T1_2", "T1_0", "T3_2", "T3_0"}
     # each latch is checked against its own pin's level
-    assert "(v(xdut.xcore.T1H5) lt avdd_v - 0.3)" in deck
-    assert "(v(xdut.xcore.T1H4) gt 0.3)" in deck
-    assert "(v(xdut.xcore.G10H) lt avdd_v - 0.3)" in deck
+    assert "(v(xdut.xcore.T1H5)[last] lt avdd_v - 0.3)" in deck
+    assert "(v(xdut.xcore.T1H4)[last] gt 0.3)" in deck
+    assert "(v(xdut.xcore.G10H)[last] lt avdd_v - 0.3)" in deck
     with pytest.raises(ValueError):
         NgspiceInstrument("h", "n", tmp_path).deck(10, 64, 5)
 
@@ -386,68 +386,39 @@ def test_interpret_reads_good_log():
 
 
 #------------------------------------------------------------------------------
-# Starting point of the next reading
+# Starting point, repeated solution and power-up
 #------------------------------------------------------------------------------
-def test_node_voltages_keep_nodes_only(tmp_path):
-    nodes = tmp_path / "nodes.txt"
-    nodes.write_text("avdd = 3.300000e+00\nxdut.xcore.tr1a = 7.8e-01\nvavdd#branch = -9.7e-06\n"
-                     "r_v = -2.2e-03\nlatch_wrong = 0.000000e+00\n")
-    assert node_voltages(nodes) == {"avdd": 3.3, "xdut.xcore.tr1a": 0.78}
+def test_deck_starts_from_the_rough_point(tmp_path):
+    # c1 37, c3 5 at gain 10 with 0.1 V across the inputs: OUT about VREF + 1 V
+    deck = NgspiceInstrument("h", "n", tmp_path, temperature=85).deck(10, 37, 5, 0.8, 0.1)
+    assert ".param gain=10 code1=37 code3=5 common=0.8 reference={vdd/2} swing=1 temperature=85\n" in deck
+    assert deck.index(".param gain=") < deck.index('benches/nodeset.inc"') < deck.index(".control")
+    assert "VSOLVE solve 0 0\n" in deck and "dc vsolve 0 1 1\n" in deck
+    assert "let moved_v = v(OUT)[1] - v(OUT)[0]\n" in deck
+    assert "let r_v = v(OUT)[last] - v(VREF)[last]\n" in deck
 
 
-def test_node_voltages_without_file(tmp_path):
-    assert node_voltages(tmp_path / "nodes.txt") == {}
+def test_deck_temperature_of_the_start_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow_cold\n.option seed=1\n.temp -40\n.param vdd=3.0\n")
+    deck = NgspiceInstrument(header, "n", tmp_path).deck(2, 32, 16)
+    assert "swing=0 temperature=-40\n" in deck
+    assert "temperature=27\n" in NgspiceInstrument(tmp_path / "none.spice", "n", tmp_path).deck(2, 32, 16)
 
 
-def _previous():
-    nodes = {"avdd": 3.3, "dvdd": 1.2, "g10": 1.2, "xg10.drv": 1.2, "g2": 0.0,
-             "xdut.xcore.g10h": 3.3, "xdut.xcore.g10l": 0.0, "xdut.xcore.xlg10.inb": 0.0,
-             "xdut.xcore.g2h": 0.0, "xdut.xcore.g2l": 3.3, "xdut.xcore.xlg2.inb": 1.2,
-             "xdut.xcore.t1h5": 3.3, "xdut.xcore.t1l5": 0.0, "xdut.xcore.xlt1_5.inb": 0.0,
-             "xdut.xcore.tr1a": 0.78, "xdut.xcore.tr1b": 0.56, "xdut.xcore.tr3a": 0.91,
-             "xdut.xcore.tr3b": 0.62, "xdut.xcore.xd1.d5": 0.78, "xdut.xcore.xd1.d0": 0.56,
-             "xdut.xcore.xd3.d4": 0.62, "xdut.xcore.out": 1.65}
-    return nodes
+def test_cold_deck_has_no_start(tmp_path):
+    deck = NgspiceInstrument("h", "n", tmp_path).deck(10, 32, 16, start=False)
+    assert "nodeset" not in deck and ".param gain" not in deck
+    assert "dc vsolve 0 1 1\n" in deck
 
 
-def _levels(gain, c1, c3):
-    levels = {f"G{value}": value == gain for value in (2, 4, 7, 10)}
-    levels |= {f"T1_{bit}": bool(c1 >> bit & 1) for bit in range(6)}
-    return levels | {f"T3_{bit}": bool(c3 >> bit & 1) for bit in range(5)}
-
-
-def test_starting_point_moves_latches_to_the_new_pins():
-    start = starting_point(_previous(), _levels(2, 1, 0))
-    assert start["xdut.xcore.g2h"] == 3.3 and start["xdut.xcore.g2l"] == 0.0
-    assert start["xdut.xcore.xlg2.inb"] == 0.0 and start["g2"] == 1.2
-    assert start["xdut.xcore.g10h"] == 0.0 and start["xdut.xcore.g10l"] == 3.3
-    assert start["xdut.xcore.xlg10.inb"] == 1.2 and start["g10"] == 0.0 and start["xg10.drv"] == 0.0
-    assert start["xdut.xcore.t1h5"] == 0.0 and start["xdut.xcore.xlt1_5.inb"] == 1.2
-    assert start["xdut.xcore.out"] == 1.65
-
-
-def test_starting_point_steers_dac_drains_both_ways():
-    # A1's DAC is crossed: a high bit sits on TR1A; A3's is not: on TR3B.
-    high = starting_point(_previous(), _levels(10, 63, 31))
-    low = starting_point(_previous(), _levels(10, 0, 0))
-    assert high["xdut.xcore.xd1.d5"] == 0.78 and low["xdut.xcore.xd1.d5"] == 0.56
-    assert high["xdut.xcore.xd1.d0"] == 0.78 and low["xdut.xcore.xd1.d0"] == 0.56
-    assert high["xdut.xcore.xd3.d4"] == 0.62 and low["xdut.xcore.xd3.d4"] == 0.91
-
-
-def test_starting_point_adds_no_node_of_its_own():
-    start = starting_point(_previous(), _levels(10, 32, 16))
-    assert set(start) == set(_previous())
-
-
-def test_deck_starts_from_the_last_reading(tmp_path):
-    instrument = NgspiceInstrument("h", "n", tmp_path)
-    assert ".nodeset" not in instrument.deck(10, 32, 16)
-    instrument.previous = _previous()
-    deck = instrument.deck(2, 32, 16)
-    assert ".nodeset v(xdut.xcore.g2h)=3.3\n" in deck
-    assert ".nodeset v(xdut.xcore.g10h)=0\n" in deck
-    assert deck.index(".nodeset") < deck.index(".control")
+def test_power_up_deck_ramps_the_supply_with_pins_held(tmp_path):
+    deck = NgspiceInstrument("h", "n", tmp_path).deck(2, 32, 16, power_up=True)
+    assert "\nXDUT RAMP AVSS DVDD INP" in deck and "VRAMP  RAMP 0 pwl(0 0 1e-05 {vdd})\n" in deck
+    assert "nodeset" not in deck and "VSOLVE" not in deck
+    assert "tran 1e-06 0.004\n" in deck and "let avdd_v = v(RAMP)[last]\n" in deck
+    assert "meas tran r_early find r at=0.003\n" in deck
+    assert len(pin_levels(deck)) == 15 and pin_levels(deck)["G2"] == "1"
 
 
 class _ScriptedInstrument(NgspiceInstrument):
@@ -455,25 +426,52 @@ class _ScriptedInstrument(NgspiceInstrument):
 
     def __init__(self, folder, logs):
         super().__init__("h", "n", folder)
-        self.logs, self.decks = list(logs), []
+        self.logs, self.decks, self.folders = list(logs), [], []
 
     def run(self, folder, deck):
-        folder.mkdir(parents=True, exist_ok=True)
         self.decks.append(deck)
-        (folder / "nodes.txt").write_text("avdd = 3.3\ndvdd = 1.2\nxdut.xcore.g10h = 1.7\nxdut.xcore.out = 1.6\n")
+        self.folders.append(folder)
         return (CASES / self.logs.pop(0)).read_text(), 0
 
 
-def test_fallback_is_solved_again_from_its_own_voltages(tmp_path):
-    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_ok.txt"])
+def test_reading_whose_two_solutions_agree(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_ok.txt"])
     assert instrument.reading(10, 24, 19) == pytest.approx(-0.00284)
-    assert len(instrument.decks) == 2 and ".nodeset" not in instrument.decks[0]
-    # the second run starts from the fallback's voltages, the latch moved to its pin
-    assert ".nodeset v(xdut.xcore.g10h)=3.3\n" in instrument.decks[1]
-    assert ".nodeset v(xdut.xcore.out)=1.6\n" in instrument.decks[1]
+    assert len(instrument.decks) == 1 and "nodeset.inc" in instrument.decks[0]
+    assert instrument.notes == []
 
 
-def test_fallback_twice_is_refused(tmp_path):
-    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_fallback.txt"])
-    with pytest.raises(InstrumentError, match="transient fallback"):
+def test_reading_solved_from_zero_when_its_solutions_differ(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_moved.txt", "trim_log_ok.txt"])
+    assert instrument.reading(10, 24, 19) == pytest.approx(-0.00284)
+    assert "nodeset.inc" in instrument.decks[0] and "nodeset" not in instrument.decks[1]
+    assert instrument.folders[1] == instrument.folders[0] / "cold"
+
+
+def test_reading_that_does_not_repeat_stops(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_moved.txt", "trim_log_moved.txt"])
+    with pytest.raises(InstrumentError, match=r"does not repeat: .* moved \+2\.40 uV at OUT from the rough start "
+                                              r"and \+2\.40 uV from zero"):
         instrument.reading(10, 24, 19)
+    assert len(instrument.decks) == 2
+
+
+def test_fallback_is_read_from_a_power_up(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_power_up.txt"])
+    assert instrument.reading(2, 32, 16) == pytest.approx(-0.00331)
+    assert "tran " in instrument.decks[1] and instrument.folders[1].name == "power_up"
+    assert len(instrument.notes) == 1 and "power-up transient" in instrument.notes[0]
+    assert "reading 1 (gain 2, c1 32, c3 16)" in instrument.notes[0]
+
+
+def test_power_up_that_has_not_settled_stops(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_power_up_moving.txt"])
+    with pytest.raises(InstrumentError, match=r"had not settled: OUT - VREF moved -3\.10 uV"):
+        instrument.reading(2, 32, 16)
+    assert instrument.notes == []
+
+
+def test_power_up_with_a_latch_wrong_stops(tmp_path):
+    instrument = _ScriptedInstrument(tmp_path, ["trim_log_fallback.txt", "trim_log_power_up_latch.txt"])
+    with pytest.raises(InstrumentError, match="1 level shifter outputs are not at the level"):
+        instrument.reading(2, 32, 16)

@@ -25,6 +25,11 @@ def worst_offset(offsets):
     return max(offsets, key=abs)
 
 
+def notes(instrument):
+    """What the instrument noted on its readings, such as one taken from a power-up transient."""
+    return list(getattr(instrument, "notes", []))
+
+
 def _measure(instrument, label, gain, c1, c3, common=None, differential=0.0):
     try:
         value = instrument.reading(gain, c1, c3, common, differential)
@@ -38,7 +43,7 @@ def offset(instrument):
     result = procedure.run(instrument)
     figures = [("offset_untrimmed_uv", result.untrimmed * 1e6),
                ("offset_trimmed_uv",   result.trimmed * 1e6)]
-    return figures, procedure.describe(result)
+    return figures, procedure.describe(result) + notes(instrument)
 
 
 def drift(instrument):
@@ -53,7 +58,7 @@ def drift(instrument):
         label = f"drift reading at {temperature} C (gain {procedure.TRIM_GAIN}, c1 {result.c1}, c3 {result.c3})"
         offsets.append(_measure(instrument, label, procedure.TRIM_GAIN, result.c1, result.c3) / procedure.TRIM_GAIN)
         comments.append(f"offset at input at {temperature} C {offsets[-1] * 1e6:+.2f} uV")
-    return [("offset_worst_uv", worst_offset(offsets) * 1e6)], comments
+    return [("offset_worst_uv", worst_offset(offsets) * 1e6)], comments + notes(instrument)
 
 
 def cmrr_db(gain, common_step, output_step):
@@ -80,7 +85,7 @@ def cmrr(instrument):
              for common in (low, high)]
         figures.append((name, cmrr_db(gain, high - low, r[1] - r[0])))
         comments.append(f"c1 {c1} c3 {c3}: output {r[0] * 1e3:+.4f} mV at {low} V, {r[1] * 1e3:+.4f} mV at {high} V")
-    return figures, comments
+    return figures, comments + notes(instrument)
 
 
 def gain_error(instrument):
@@ -96,7 +101,7 @@ def gain_error(instrument):
                               common, sign * differential / 2) for sign in (1, -1))
         figures.append((name, gain_error_pct(gain, high, low, differential)))
         comments.append(f"common mode {common or 'centre'}: outputs {high:+.5f} V and {low:+.5f} V")
-    return figures, comments
+    return figures, comments + notes(instrument)
 
 
 #------------------------------------------------------------------------------

@@ -51,17 +51,27 @@ PORTS         = ("AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 "
                  "T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0").split()
 GAIN_PINS     = {2: "G2", 4: "G4", 7: "G7", 10: "G10"}
 RIG           = "benches/rig.sp"
+START         = "benches/nodeset.inc"
 RAIL_MARGIN   = 0.3             # V, from either rail
 STATE_MARGIN  = 0.3             # V, most a level-shifter output may lie from its rail
+AGREEMENT     = 1e-6            # V at OUT, most a reading's two solutions may differ
 RUN_MINUTES   = 20
-NODES         = "nodes.txt"     # operating point of a reading, every node
+
+# Power-up transient: AVDD ramp, step, run length, and the window over which
+# OUT - VREF must have stopped moving. The supply current settles in tens of
+# us, but each DAC's diode node comes down from AVDD on its 28 nA reference:
+# at tt OUT - VREF was still 13 uV away at 1 ms and settled at 1.5 ms.
+RAMP          = 10e-6           # s
+STEP          = 1e-6            # s
+POWER_UP      = 4e-3            # s
+SETTLE_WINDOW = 1e-3            # s
+SETTLED       = 1e-6            # V
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|no such command|is not a valid|^\s*undefined parameter|"
                     r"unable to open|too (few|many) parameters",
                     re.IGNORECASE)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-_NODE  = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_figure(text, name):
@@ -104,27 +114,38 @@ def interpret(text, code=0):
 #------------------------------------------------------------------------------
 # ngspice part
 #------------------------------------------------------------------------------
+def shifter(pin):
+    """The AVDD-level output of a pin's level shifter, which is high with the pin."""
+    return "xdut.xcore." + (pin.replace("_", "H") if "_" in pin else pin + "H")
+
+
 class NgspiceInstrument:
-    """Each reading is one DC operating point of the top in a fresh folder."""
+    """Each reading is a DC operating point of the top in a fresh folder."""
 
     def __init__(self, header, netlist, folder, top="cells/kakia.sp", temperature=None):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.top = Path(top).resolve()
         self.rig = Path(RIG).resolve()
+        self.start = Path(START).resolve()
         self.folder = Path(folder)
         self.temperature = temperature
         self.count = 0
-        self.previous = {}
+        self.notes = []
 
-    def deck(self, gain, c1, c3, common=None, differential=0.0):
-        """Inputs at common (V, default half supply) +- differential/2, VREF at half supply."""
+    def deck(self, gain, c1, c3, common=None, differential=0.0, start=True, power_up=False):
+        """Inputs at common (V, default half supply) +- differential/2, VREF at half supply.
+
+        The operating point is solved twice, from the rough starting point of
+        nodeset.inc (or from zero), then by Newton from the first solution;
+        with power_up, the reading is the end of a transient from AVDD at 0 V."""
         if gain not in GAIN_PINS or not 0 <= c1 <= 63 or not 0 <= c3 <= 31:
             raise ValueError(f"no such setting: gain {gain}, c1 {c1}, c3 {c3}")
         levels = {pin: pin == GAIN_PINS[gain] for pin in GAIN_PINS.values()}
         levels |= {f"T1_{bit}": bool(c1 >> bit & 1) for bit in range(6)}
         levels |= {f"T3_{bit}": bool(c3 >> bit & 1) for bit in range(5)}
         centre = "{vdd/2}" if common is None else f"{common:g}"
+        supply = "RAMP" if power_up else "AVDD"
 
         text = f"KAKIA offset reading at gain {gain}, c1 {c1}, c3 {c3}\n"
         text += f'.include "{self.header}"\n'
@@ -146,52 +167,111 @@ class NgspiceInstrument:
         text += "RREF   reference VREF 1k\n"
         text += "\n* gain and trim pins, held\n"
         text += "".join(f"X{pin:<5s} {pin} dpin start={int(high)} end={int(high)}\n" for pin, high in levels.items())
-        text += "\nXDUT " + " ".join(PORTS) + " kakia\n"
+        text += f"\nXDUT {supply} " + " ".join(PORTS[1:]) + " kakia\n"
         text += "COUT   OUT 0 10p\n"
-        if self.previous:
-            text += "\n* start from the last reading, pins at their new levels\n"
-            text += "".join(f".nodeset v({node})={value:.10g}\n"
-                            for node, value in starting_point(self.previous, levels).items())
+        if power_up:
+            text += "\n* the macro's supply ramped from 0 V, pins held\n"
+            text += f"VRAMP  RAMP 0 pwl(0 0 {RAMP:g} {{vdd}})\n"
+        elif start:
+            text += "\n* rough starting point\n"
+            text += (f".param gain={gain} code1={c1} code3={c3} common={centre} reference={{vdd/2}} "
+                     f"swing={gain * differential:g} temperature={self.simulated_temperature():g}\n")
+            text += f'.include "{self.start}"\n'
+        if not power_up:
+            # VSOLVE drives a node of its own: the dc sweep over its two values
+            # solves the operating point twice, the second time by Newton from
+            # the first solution.
+            text += "VSOLVE solve 0 0\n"
+
         text += "\n.control\n"
         text += "set num_threads=1\n"
-        text += "op\n"
-        text += "let avdd_v = v(AVDD)\n"
-        text += "let out_v = v(OUT)\n"
-        text += "let r_v = v(OUT) - v(VREF)\n"
+        if power_up:
+            shifters = " ".join(f"v({shifter(pin)})" for pin in levels)
+            text += f"save v(OUT) v(VREF) v(RAMP) {shifters}\n"
+            text += f"tran {STEP:g} {POWER_UP:g}\n"
+            text += 'echo "# only the transient fallback reached this operating point: reading from a power-up transient"\n'
+            text += "let last = length(time) - 1\n"
+            text += "let r = v(OUT) - v(VREF)\n"
+            text += f"meas tran r_early find r at={POWER_UP - SETTLE_WINDOW:g}\n"
+            text += "let settle_v = r[last] - r_early\n"
+        else:
+            text += "dc vsolve 0 1 1\n"
+            text += "let last = 1\n"
+        text += f"let avdd_v = v({supply})[last]\n"
+        text += "let out_v = v(OUT)[last]\n"
+        text += "let r_v = v(OUT)[last] - v(VREF)[last]\n"
+        if not power_up:
+            # taken here, as echo prints six digits
+            text += "let moved_v = v(OUT)[1] - v(OUT)[0]\n"
         text += "let latch_wrong = 0\n"
         for pin, high in levels.items():
-            node = "xdut.xcore." + (pin.replace("_", "H") if "_" in pin else pin + "H")
-            test = f"v({node}) lt avdd_v - {STATE_MARGIN}" if high else f"v({node}) gt {STATE_MARGIN}"
+            level = f"v({shifter(pin)})[last]"
+            test = f"{level} lt avdd_v - {STATE_MARGIN}" if high else f"{level} gt {STATE_MARGIN}"
             text += f"let latch_wrong = latch_wrong + ({test})\n"
-        for name in ("avdd_v", "out_v", "r_v", "latch_wrong"):
-            text += f'echo "{name} = $&{name}"\n'
-        text += f"print all > {NODES}\n"
+        names = ["avdd_v", "out_v", "r_v", "latch_wrong"] + (["settle_v"] if power_up else ["moved_v"])
+        text += "".join(f'echo "{name} = $&{name}"\n' for name in names)
         text += ".endc\n.end\n"
         return text
 
+    def simulated_temperature(self):
+        """The temperature of the readings (C): its own, else the header's .temp, else 27."""
+        if self.temperature is not None:
+            return self.temperature
+        text = self.header.read_text(errors="replace") if self.header.is_file() else ""
+        found = re.search(r"^\s*\.temp\s+([-+]?[0-9.]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        return float(found[1]) if found else 27.0
+
     def reading(self, gain, c1, c3, common=None, differential=0.0):
-        # Every reading is a fresh run, so the mismatch sample must repeat from
-        # the header's seed alone. It does: readings 3 and 5 of a trim, taken in
-        # separate runs at one setting from different starting points, differ by
-        # 0.07 uV at the output (trim, tt sample 1, extracted core).
         self.count += 1
         folder = self.folder / f"reading{self.count:02d}_g{gain}_c{c1}_{c3}"
-        text, code = self.run(folder, self.deck(gain, c1, c3, common, differential))
+        setting = (gain, c1, c3, common, differential)
 
-        # A cold start that only the transient fallback solved is solved once
-        # more by Newton from the fallback's node voltages, latches set from
-        # the pins; the reading then stands on a true DC operating point.
-        if fallbacks(text) and node_voltages(folder / NODES):
-            self.previous = node_voltages(folder / NODES)
-            folder = folder / "again"
-            text, code = self.run(folder, self.deck(gain, c1, c3, common, differential))
+        # From the rough starting point each operating point of the extracted
+        # core takes about 50 Newton iterations. Solved again from its own
+        # solution, a point that Newton left short of the true one moves: from
+        # the last reading's voltages it moved by 1.2 uV at OUT (trim, tt,
+        # sample 8), and starting each reading there gave two readings at one
+        # setting 46 uV apart. A reading is therefore kept only when its two
+        # solutions agree, else it is solved from zero.
+        moved = []
+        for place, start in ((folder, True), (folder / "cold", False)):
+            text, code = self.run(place, self.deck(*setting, start=start))
+            if fallbacks(text):
+                return self.power_up(folder / "power_up", setting)
+            value = self.interpreted(place, text, code)
+            moved.append(read_figure(text, "moved_v"))
+            if abs(moved[-1]) <= AGREEMENT:
+                return value
+        raise InstrumentError(f"the operating point does not repeat: solved again from its own solution it moved "
+                              f"{moved[0] * 1e6:+.2f} uV at OUT from the rough start and {moved[1] * 1e6:+.2f} uV "
+                              f"from zero, more than {AGREEMENT * 1e6:g} uV; see {folder / 'cold' / 'ngspice.log'}")
 
+    def power_up(self, folder, setting):
+        """The reading at the end of a transient from AVDD at 0 V, pins held.
+
+        At ss, 3.0 V, -40 C with bcs passives the operating point of one
+        mismatch draw was reached only by ngspice's transient fallback, which
+        can leave a latch half way, while a power-up transient settled in about
+        67 us. The end of that transient is the reading, once OUT - VREF has
+        stopped moving and every latch sits at its pin's level."""
+        text, code = self.run(folder, self.deck(*setting, power_up=True))
+        value = self.interpreted(folder, text, code)
+        settle = read_figure(text, "settle_v")
+        if abs(settle) > SETTLED:
+            raise InstrumentError(f"the power-up transient had not settled: OUT - VREF moved {settle * 1e6:+.2f} uV "
+                                  f"over its last {SETTLE_WINDOW * 1e6:g} us; see {folder / 'ngspice.log'}")
+        gain, c1, c3, _, _ = setting
+        self.notes.append(f"reading {self.count} (gain {gain}, c1 {c1}, c3 {c3}): the operating point converged only "
+                          f"through the transient fallback, so the reading is the end of a {POWER_UP * 1e3:g} ms "
+                          f"power-up transient ({folder / 'ngspice.log'})")
+        return value
+
+    def interpreted(self, folder, text, code):
+        """interpret(), with the log named in its error."""
         try:
-            value = interpret(text, code)
+            return interpret(text, code)
         except InstrumentError as error:
             raise InstrumentError(f"{error}; see {folder / 'ngspice.log'}") from None
-        self.previous = node_voltages(folder / NODES)
-        return value
 
     def run(self, folder, deck):
         """(log text, exit code) of ngspice on deck in folder."""
@@ -217,51 +297,3 @@ class NgspiceInstrument:
         except OSError as error:
             raise InstrumentError(f"ngspice did not start: {error}") from None
         return log.read_text(errors="replace"), done.returncode
-
-
-#------------------------------------------------------------------------------
-# Starting point
-#------------------------------------------------------------------------------
-# On the extracted core an operating point from nothing took 3100 iterations
-# of gmin stepping. Newton converges in a few from the last reading's node
-# voltages, but only once the level shifters and the DAC drains are moved to
-# the states of the new pins: from a latch in its old state it falls back to
-# gmin stepping again. The answer is the same operating point either way.
-READING_VECTORS = ("avdd_v", "out_v", "r_v", "latch_wrong")
-
-
-def node_voltages(path):
-    """Node voltages printed by a reading, or {} without them."""
-    if not Path(path).is_file():
-        return {}
-    voltages = {}
-    for match in map(_NODE.match, Path(path).read_text(errors="replace").splitlines()):
-        if match and match[1] not in READING_VECTORS:
-            voltages[match[1]] = float(match[2])
-    return voltages
-
-
-def starting_point(previous, levels, core="xdut.xcore"):
-    """Nodeset from the last reading's voltages, with the pins' latches, their
-    level-shifter inverters and the DAC drains set as levels (pin: high) ask."""
-    start = dict(previous)
-    rail, control = previous.get("avdd", 0.0), previous.get("dvdd", 0.0)
-    for pin, high in levels.items():
-        name = pin.lower()
-        outputs = name.replace("_", "h"), name.replace("_", "l")
-        if "_" not in name:
-            outputs = name + "h", name + "l"
-        settings = {name: control * high, f"x{name}.drv": control * high,
-                    f"{core}.{outputs[0]}": rail * high, f"{core}.{outputs[1]}": rail * (not high),
-                    f"{core}.xl{name}.inb": control * (not high)}
-        start |= {node: value for node, value in settings.items() if node in previous}
-
-    # A1's DAC has its outputs crossed at the top level (TRB port on TR1A).
-    for dac, code_pin, high_net, low_net, bits in (("xd1", "T1", "tr1a", "tr1b", 6),
-                                                    ("xd3", "T3", "tr3b", "tr3a", 5)):
-        for bit in range(bits):
-            node = f"{core}.{dac}.d{bit}"
-            net = f"{core}.{high_net if levels[f'{code_pin}_{bit}'] else low_net}"
-            if node in previous and net in previous:
-                start[node] = previous[net]
-    return start
