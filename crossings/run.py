@@ -11,6 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "crossings/crossings.toml"
 OUTPUT  = "doc/crossings.md"
 WORK    = "build/crossings"
@@ -29,6 +30,8 @@ BENCHES = (
 
 FIGURES = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
 ROW     = re.compile(r"^row (\w+), (.*)$")
+SECTION = re.compile(r"^## \d+\. (\w+): ")
+RUN     = re.compile(r"\(run of ([^,]+), commit (.*)\)\.$")
 
 
 #------------------------------------------------------------------------------
@@ -43,6 +46,11 @@ def crossing_corners():
     return corners
 
 
+def relative(text):
+    """text with the project root's absolute paths made relative to it."""
+    return text.replace(f"{ROOT}/", "")
+
+
 def run_bench(bench, corners, cores):
     """Figures by corner and row lines of one bench at the crossings."""
     names = ",".join(corner["name"] for corner in corners)
@@ -53,7 +61,7 @@ def run_bench(bench, corners, cores):
     done = subprocess.run(command, capture_output=True, text=True)
 
     figures, rows, other = {}, [], []
-    for line in done.stdout.splitlines():
+    for line in relative(done.stdout).splitlines():
         found = FIGURES.match(line)
         if found and found[1] == bench:
             figures[found[2]] = dict(pair.split("=", 1) for pair in re.split(r", (?=\w+=)", found[3]) if "=" in pair)
@@ -66,8 +74,49 @@ def run_bench(bench, corners, cores):
         elif line.strip() and not line.startswith("Not a sign-off"):
             other.append(line.strip())
     if done.returncode not in (0, 1):
-        other.append(f"signoff sim exited with {done.returncode}: {done.stderr.strip()[:300]}")
+        other.append(f"signoff sim exited with {done.returncode}: {relative(done.stderr).strip()[:300]}")
     return figures, rows, other
+
+
+def earlier_results(path=OUTPUT):
+    """The results that the last report holds, for a pass with --only where no
+    results file of earlier passes is left, as in a fresh clone."""
+    if not Path(path).is_file():
+        return {}
+    results, bench, names, part = {}, None, [], None
+    for line in Path(path).read_text().splitlines():
+        found = SECTION.match(line)
+        if found:
+            bench, names, part = found[1], [], None
+            continue
+        if bench is None:
+            continue
+        found = RUN.search(line)
+        if found:
+            results[bench] = {"figures": {}, "rows": [], "other": [], "date": found[1], "commit": found[2]}
+        elif bench not in results:
+            continue
+        elif line.startswith("| crossing |"):
+            names = [cell.strip() for cell in line.strip("|").split("|")[1:]]
+        elif line.startswith("| ") and names:
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            values = dict(zip(names, cells[1:]))
+            if all(value == "no run" for value in values.values()):
+                continue
+            if not all(values.values()):
+                values = {"error": cells[1]}
+            results[bench]["figures"][cells[0]] = {name: value for name, value in values.items()
+                                                   if value != "not printed"}
+        elif line.startswith("Rows of the macro"):
+            part = "rows"
+        elif line.startswith("Other output"):
+            part = "other"
+        elif line.startswith("- ") and part == "rows":
+            name, verdict = line[2:].split(": ", 1)
+            results[bench]["rows"].append((name, verdict))
+        elif line.startswith("- ") and part == "other":
+            results[bench]["other"].append(line[2:])
+    return results
 
 
 #------------------------------------------------------------------------------
@@ -138,9 +187,12 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     stamp = datetime.date.today().isoformat()
 
-    # A pass with --only keeps the other benches' results of earlier passes.
+    # A pass with --only keeps the other benches' results of earlier passes,
+    # from the results file or, without one, from the last report.
     partial = arguments.only or arguments.corners
-    results = json.loads(Path(RESULTS).read_text()) if partial and Path(RESULTS).is_file() else {}
+    results = {}
+    if partial:
+        results = json.loads(Path(RESULTS).read_text()) if Path(RESULTS).is_file() else earlier_results()
     chosen = [corner for corner in corners if not arguments.corners or corner["name"] in arguments.corners]
     for bench, _, _ in BENCHES:
         if arguments.only and bench not in arguments.only:
@@ -159,7 +211,7 @@ def main(argv=None):
                               "commit": commit or "unknown", "date": stamp}
         Path(RESULTS).parent.mkdir(parents=True, exist_ok=True)
         Path(RESULTS).write_text(json.dumps(results, indent=1))
-    Path(OUTPUT).write_text(report(corners, results))
+    Path(OUTPUT).write_text(relative(report(corners, results)))
     print(f"crossings: wrote {OUTPUT}")
     return 0
 

@@ -139,5 +139,5 @@ The trim bench printed these figures at each crossing (run of 2026-12-25, commit
 
 Rows of the macro's configuration judged at these corners:
 
-- offset_trimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see /work/main/build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
-- offset_untrimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see /work/main/build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
+- offset_trimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
+- offset_untrimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
