@@ -212,6 +212,13 @@ def test_offset_bench_figures():
     assert not any("=" in line for line in comments)
 
 
+def test_offset_bench_keeps_the_instrument_notes():
+    part = FakeInstrument(1.2e-3, -0.5e-3)
+    part.notes = ["reading 1 (gain 2, c1 32, c3 16): from a power-up transient"]
+    _, comments = bench.offset(part)
+    assert comments[-1] == part.notes[0]
+
+
 @pytest.mark.parametrize("shifts, end", [({-40: -300e-6, 85: 40e-6}, -40),
                                          ({-40: 50e-6, 85: 320e-6}, 85)])
 def test_drift_bench_trims_at_27_and_keeps_worst(shifts, end):

@@ -60,7 +60,7 @@ RUN_MINUTES   = 20
 # Power-up transient: AVDD ramp, step, run length, and the window over which
 # OUT - VREF must have stopped moving. The supply current settles in tens of
 # us, but each DAC's diode node comes down from AVDD on its 28 nA reference:
-# at tt OUT - VREF was still 13 uV away at 1 ms and settled at 1.5 ms.
+# at tt OUT - VREF was still 21 uV away at 1 ms and settled at 1.5 ms.
 RAMP          = 10e-6           # s
 STEP          = 1e-6            # s
 POWER_UP      = 4e-3            # s
