@@ -127,7 +127,7 @@ Rows of the macro's configuration judged at these corners:
 
 ## 8. trim: trim procedure, two mismatch draws
 
-The trim bench printed these figures at each crossing (run of 2026-12-25, commit 8b469f6).
+The trim bench printed these figures at each crossing (run of 2026-12-25, commit 8b469f6; slow_bcs rerun from commit 363914f).
 
 | crossing | offset_untrimmed_uv | offset_trimmed_uv |
 |---|---|---|
@@ -135,9 +135,11 @@ The trim bench printed these figures at each crossing (run of 2026-12-25, commit
 | fast_hot_low_wcs | -1193.9..-799.64(sigma 279) | 21.198..92.413(sigma 50.4) |
 | fast_hot_low_bcs | -1193.8..-799.62(sigma 279) | 21.198..92.41(sigma 50.4) |
 | fast_cold | -975.59..-739.71(sigma 167) | -39.17..39.646(sigma 55.7) |
-| slow_bcs | 1 of 2 runs failed: the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, |  |
+| slow_bcs | -954.06..-724.18(sigma 163) | -15.186..42.333(sigma 40.7) |
 
 Rows of the macro's configuration judged at these corners:
 
 - offset_trimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
 - offset_untrimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
+- offset_trimmed: met on the schematic: 42.333 uV (at least -200, at most 200) at slow_bcs sample 1; 2 values from -15.186 to 42.333 (2026-12-25, commit 363914f)
+- offset_untrimmed: measured on the schematic: -724.184 uV (no limit) at slow_bcs sample 1; 2 values from -954.06 to -724.18 (2026-12-25, commit 363914f)
