@@ -104,6 +104,9 @@ XLSL   LSD   LSLA  0     0     LSL   LSLB  ls_up
 .nodeset v(vbp)={vdd - 0.71 - 0.001*cooling}
 .nodeset v(fb1)={vdd/2}   v(fb2)={vdd/2}   v(out)={vdd/2}
 .nodeset v(inn3)={vdd/2}  v(inp3)={vdd/2}
+* each shifter at its input's level; left out, some draws fell back to gmin
+* stepping
+.nodeset v(lsh)={vdd}     v(lshb)=0        v(lsl)=0         v(lslb)={vdd}
 
 .control
 set num_threads=1
