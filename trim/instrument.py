@@ -195,6 +195,9 @@ class NgspiceInstrument:
             text += f"meas tran r_early find r at={POWER_UP - SETTLE_WINDOW:g}\n"
             text += "let settle_v = r[last] - r_early\n"
         else:
+            # The header's reltol of 1e-4 let Newton stop up to 4 uV short at
+            # OUT (slow_cold, fast_hot), which the second solution then moved.
+            text += "option reltol=1e-6 vntol=1e-9\n"
             text += "dc vsolve 0 1 1\n"
             text += "let last = 1\n"
         text += f"let avdd_v = v({supply})[last]\n"
@@ -226,13 +229,11 @@ class NgspiceInstrument:
         folder = self.folder / f"reading{self.count:02d}_g{gain}_c{c1}_{c3}"
         setting = (gain, c1, c3, common, differential)
 
-        # From the rough starting point each operating point of the extracted
-        # core takes about 50 Newton iterations. Solved again from its own
-        # solution, a point that Newton left short of the true one moves: from
-        # the last reading's voltages it moved by 1.2 uV at OUT (trim, tt,
-        # sample 8), and starting each reading there gave two readings at one
-        # setting 46 uV apart. A reading is therefore kept only when its two
-        # solutions agree, else it is solved from zero.
+        # Newton can stop short of the true point, and solved again from its
+        # own solution such a point moves. Started from the last reading's
+        # voltages, the last reading of sample 10 at tt lay 87 uV at OUT from a
+        # cold start. A reading is therefore kept only when its two solutions
+        # agree, else it is solved from zero.
         moved = []
         for place, start in ((folder, True), (folder / "cold", False)):
             text, code = self.run(place, self.deck(*setting, start=start))

@@ -114,8 +114,10 @@ alterparam temperature=$temp
 reset
 
 * The header's reltol of 1e-4 let Newton stop up to 14 uV short on a
-* Kelvin tap after a step; the bit weights need it tighter.
-option reltol=1e-6 vntol=1e-9
+* Kelvin tap after a step; the bit weights need it tighter. From the rough
+* start some draws took up to about 200 Newton iterations, past the default
+* limit of 100, after which ngspice turns to gmin stepping.
+option reltol=1e-6 vntol=1e-9 itl1=300
 
 *------------------------------------------------------------------------------
 * Noise, mid codes
