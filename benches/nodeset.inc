@@ -5,15 +5,15 @@
 * sits on its tail, which only weak-inversion channels set, and every
 * operating point took some 2600 iterations of gmin stepping. From these
 * rough values Newton reaches the same point in about 50 iterations. Each
-* latch must start at the level its pin sets: one left at the other level
-* sends Newton back to gmin stepping. A nodeset only starts Newton, so the
-* result is still a DC solution.
+* latch must start at the level its pin sets, since one left at the other
+* level sends Newton back to gmin stepping. A nodeset only starts Newton, so
+* the result is still a DC solution.
 *
 * The deck places kakia as XDUT, so that the core is xdut.xcore, and sets
 * gain, code1 and code3 (pins), common (bridge), reference (VREF), swing
 * (OUT - VREF) and temperature (C) as .param. A plain deck takes the
 * temperature from the header in its control section (alterparam
-* temperature=$temp, then reset) before its first analysis: with the tails
+* temperature=$temp, then reset) before its first analysis. With the tails
 * set as at 27 C, Newton failed at -40 C and at 85 C.
 .param cooling = {27 - temperature}
 
@@ -22,9 +22,9 @@
 *------------------------------------------------------------------------------
 * Op-amps
 *------------------------------------------------------------------------------
-* Tails one Vsg above the inputs and load nodes, each with a temperature
-* coefficient of a hand estimate: Vsg 0.63 V at 27 C went 0.50 to 0.77 V
-* over the corners.
+* Tails one Vsg above the inputs, and the load nodes, each with a hand
+* estimate of its temperature coefficient. The pair's Vsg of 0.63 V at tt
+* went from 0.50 V (fast_hot) to 0.77 V (slow_cold).
 .nodeset v(xdut.xcore.xa1.tail)={common - swing/(2*gain) + 0.63 + 0.0015*cooling}
 .nodeset v(xdut.xcore.xa2.tail)={common + swing/(2*gain) + 0.63 + 0.0015*cooling}
 .nodeset v(xdut.xcore.xa3.tail)={(common + swing/2 + reference)/2 + 0.63 + 0.0015*cooling}

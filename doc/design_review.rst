@@ -7,8 +7,10 @@ KAKIA design review
 The plan of KAKIA was reviewed before any circuit was drawn, and its findings DR1 to DR11 were folded into
 the plan. A second reading of the plan and the specification added DR12 and DR13, and a review of the first
 cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were found while those were
-mended, and DR22 and DR23 while the control logic and the model were built. The table below keeps each finding with its failing case, its severity, the fix that went into
-the design (or the reason for none) and the test or run that would fail if it came back. Figures come
+mended, and DR22 and DR23 while the control logic and the model were built. A review of the drawn core,
+the model and the logic found DR28 to DR30, of which DR29 and DR30 are listed here. The table below keeps
+each finding with its failing case, its severity, the fix that went into the design (or the reason for
+none) and the test or run that would fail if it came back. Figures come
 from ``signoff run signoff/kakia.toml`` of 2026-12-25, with the op-amp and trim_dac6 extracted from their
 layouts, unless a row says otherwise.
 
@@ -197,3 +199,26 @@ The findings are listed by number.
        Worst error 9.7 uV at tt.
      - model bench, row model_agreement, which stops if the blocks' vOS2 - vOS1 lies more than 50 uV
        from the readings'; doc/failures.md, item 18
+   * - DR29
+     - The stability bench tied the bridge's common mode to VREF, so A3 never drove the difference of
+       the two through R3. With the bridge at 0.8 V and VREF at 1.8 V (fast_hot) A3 sources 1.25 V
+       through R3 instead of 0.75 V and keeps less stage-two current.
+     - medium
+     - pm drives VREF from a source of its own (1 kOhm, half supply) and opens A3 also with the bridge
+       at 0.8 V and at 1.8 V, at VREF + 1 V with the sampler connected, the lowest of the three levels
+       and both sampler states at each end at tt, slow_cold and fast_hot. The worst A3 margin is
+       57.2 degrees (fast_hot, bridge at 0.8 V, signoff sim on the extracted core) against 61.6 with
+       the bridge at VREF.
+     - pm bench, row phase_margin_a3 over every A3 run; tests/test_decks.py (pm checks 14 operating
+       points)
+   * - DR30
+     - Each trim reading started Newton from the last reading's node voltages, and Newton stopped short
+       of the true point: two readings at one setting lay 46 uV apart at OUT, and the last reading of
+       sample 10 at tt lay 87 uV from a cold start (8.7 uV at the input).
+     - medium
+     - Each reading starts from the rough values of benches/nodeset.inc and is solved twice in one run,
+       the second time by Newton from the first solution. It is kept only when the two agree within
+       1 uV at OUT, otherwise it is solved from zero in the same way, and a reading that still moves
+       stops the procedure.
+     - tests/test_trim.py (agreement, a cold start that agrees, a reading that does not repeat); trim at
+       tt, ten samples, offset_trimmed moved by 8.7 uV on sample 10 and at most 0.12 uV on the others

@@ -104,15 +104,23 @@ On the extracted core each operating point took about 3000 iterations of gmin st
 solves one before each of its AC analyses, ran past the sign-off command's 30 minutes at tt and slow_cold.
 Fix: A3's loop is opened at gain 10 only, where its margin was lowest (it moved less than 0.2 degree over
 the four gains at tt and fast_hot), which removes a third of the runs, and the bench may take 90 minutes.
+Item 20 later removed the cause.
 
-## 17. First trim reading at ss, -40 C with bcs passives (not mended)
+## 17. First trim reading at ss, -40 C with bcs passives
 At the crossing of slow transistors, AVDD 3.0 V, -40 C and bcs passives, one of two mismatch draws
 (sample 2) stopped the trim before any code was set: its first reading, a cold start at gain 2 and mid
 codes, failed dynamic and true gmin stepping and source stepping, and only ngspice's transient fallback
 reached an operating point, also when solved once more from that fallback's node voltages (trim,
 doc/crossings.md). The fallback is refused because it can stand on an unsettled point; in drift at
-slow_cold it read +202 mV where the true DC point reads -3.4 mV. The case stays open in signoff/pending
-until the operating point of the extracted core converges there.
+slow_cold it read +202 mV where the true DC point reads -3.4 mV, and here, solved again by Newton from
+its own solution, it moved by 3.03 mV. Fix: every reading starts from the rough values of item 20, from
+which Newton converges on both draws, and the trim sets codes on both (doc/crossings.md). A reading whose
+operating point only the fallback reaches is now taken from the end of a 4 ms transient from AVDD at
+0 V with every pin held, once OUT - VREF has moved less than 1 uV over its last 1 ms and every latch
+sits at its pin's level; its log and the bench's comments say so. On the draw that failed, that
+transient read -2.94703 mV, as the operating point from the rough start does. It runs 4 ms because
+each DAC's diode node comes down from AVDD on its 28 nA reference, and at tt OUT - VREF was still
+21 uV away at 1 ms.
 
 ## 18. Model against the transistors at the trimmed codes
 The model's first parameters came from nominal block runs at each corner, with only the offsets taken
@@ -135,3 +143,31 @@ When XMR in trim_dac6 went from 2u/9u to 4u/18u, its only well tie stayed at the
 DRC found the far end of its P+ at more than 20 um from it (LU.a, at 63.59, 22). Fix: a second ntap at
 the right end of XMR, joined to the AVDD trunk like the first; the cell is DRC clean and matches in LVS
 (signoff/trim_dac6.toml).
+
+## 20. Every operating point of the extracted core by gmin stepping
+With the op-amp and trim_dac6 extracted, Newton failed from zero at every operating point of the whole
+macro, and ngspice reached each through some 2600 iterations of dynamic gmin stepping (16 s at tt). The
+stability bench solves 72 of them and took 21 minutes at tt, and each command bench spent 26 s on its
+first trim reading. The cause is the op-amp's first stage: the pair's n-wells sit on the tail (item 1),
+a node set only through weak-inversion channels, so Newton from zero failed even for one op-amp in unity
+feedback, while with the wells on AVDD it converged. Fix, with no change to the circuit: every deck
+starts Newton from rough values (benches/nodeset.inc), each tail one Vsg above its inputs, the load
+nodes, VBP, the loop nodes and every level-shifter output at the level its pin sets, and Newton reaches
+the same point in about 50 iterations. Values as at tt sent Newton back to gmin stepping at slow_cold
+(with the output at VREF + 1 V) and at fast_hot (with the bridge at 0.8 V), where the tails lay 0.14 V
+from them, so each value carries a temperature coefficient and the decks pass the header's temperature.
+The stability and noise benches change their pins by alterparam and reset, so that the latches start
+at the new levels. At tt the stability bench now takes 2.2 minutes and the trim bench 3.3 minutes for
+ten samples (6.8 before), and no bench needed gmin stepping at tt, slow_cold, fast_hot or the two hot
+crossings with wcs passives.
+
+## 21. Trim readings that depended on where Newton started
+Each trim reading started Newton from the last reading's node voltages, and at the header's reltol of
+1e-4 Newton could stop short of the true point. On sample 10 at tt the last reading lay 87 uV at OUT
+from a cold start, and offset_trimmed read -38.6 uV where the true point gives -29.9 uV (trim, tt).
+Fix: each reading starts from the rough values of item 20 and is solved twice in one run, by a dc sweep
+of a source on a node of its own, the second time by Newton from the first solution. It is kept only
+when the two agree within 1 uV at OUT, otherwise it is solved from zero in the same way, and a reading
+that still moves stops the procedure. At reltol 1e-4 the second solution moved by up to 4 uV at
+slow_cold and fast_hot, and 9 of 72 readings there went on to a cold start, so the readings are solved
+at reltol 1e-6, where the two solutions agree within a few nV in the same number of iterations.
