@@ -157,9 +157,9 @@ the same point in about 50 iterations. Values as at tt sent Newton back to gmin 
 (with the output at VREF + 1 V) and at fast_hot (with the bridge at 0.8 V), where the tails lay 0.14 V
 from them, so each value carries a temperature coefficient and the decks pass the header's temperature.
 The stability and noise benches change their pins by alterparam and reset, so that the latches start
-at the new levels. At tt the stability bench now takes 2.2 minutes and the trim bench 3.3 minutes for
-ten samples (6.8 before), and no bench needed gmin stepping at tt, slow_cold, fast_hot or the two hot
-crossings with wcs passives.
+at the new levels. At tt the stability bench now takes 2.2 minutes (21 before) and the trim bench
+2.9 minutes for ten samples (6.8 before). In the runs made at tt, slow_cold, fast_hot and the two hot
+crossings with wcs passives, no operating point of the whole macro needed gmin stepping.
 
 ## 21. Trim readings that depended on where Newton started
 Each trim reading started Newton from the last reading's node voltages, and at the header's reltol of
