@@ -52,14 +52,34 @@ XT31   T3_1  dpin  end=0
 XT30   T3_0  dpin  end=0
 XPD    PD    dpin  end=1
 
+* starting point (nodeset.inc) at the operating point, awake, at the
+* header's temperature, which the control section sets
+.param gain        = 10
+.param code1       = 32
+.param code3       = 16
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+.include nodeset.inc
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  PD    kakia
 * customer's 10 pF, fixed at every corner
 CL     OUT   0     10p
 
+* The default trtol of 7 stopped at the power-down entry at fast_hot with a
+* timestep too small.
+.option trtol=1
+
 .control
 set num_threads=1
+
+* starting point at the header's temperature (nodeset.inc)
+alterparam temperature=$temp
+reset
+
 save i(vavdd) v(avdd) v(inp) v(inn)
 +    v(xdut.xcore.xa1.gp) v(xdut.xcore.xa1.gn) v(xdut.xcore.xa1.tail) v(xdut.xcore.xa1.sa) v(xdut.xcore.xa1.sb)
 +    v(xdut.xcore.xa2.gp) v(xdut.xcore.xa2.gn) v(xdut.xcore.xa2.tail) v(xdut.xcore.xa2.sa) v(xdut.xcore.xa2.sb)

@@ -60,7 +60,9 @@ ACTRL  [dclk  drstn dload dpdin dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
 +      [~qg2  qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
 +       qt34  qt33  qt32  qt31  qt30  qpd]  kakia_ctrl
 .model kakia_ctrl d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/logic/kakia_ctrl_cosim.vvp"]
-.option xtrtol=7
+* trtol 1 for the analog part too: at 7, the run stopped with a timestep
+* too small where IBIAS's switches change over.
+.option xtrtol=1 trtol=1
 
 AOUT   [qg2   qg4   qg7   qg10  qt15  qt14  qt13  qt12  qt11  qt10
 +       qt34  qt33  qt32  qt31  qt30  qpd]
@@ -97,6 +99,18 @@ VCM    CM    0     {vdd/2}
 RINP   CM    INP   1k
 RINN   CM    INN   1k
 RVREF  CM    VREF  1k
+* starting point (nodeset.inc): at the operating point d_cosim holds its
+* outputs at 0, so gain 2 and codes 0; the control section sets the
+* header's temperature
+.param gain        = 2
+.param code1       = 0
+.param code3       = 0
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+.include nodeset.inc
+
 XDUT   AVDD  0     DV    INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  PD    kakia
@@ -104,6 +118,11 @@ CL     OUT   0     10p
 
 .control
 set num_threads=1
+
+* starting point at the header's temperature (nodeset.inc)
+alterparam temperature=$temp
+reset
+
 save v(avdd) v(xdut.xcore.pdh) v(xdut.xcore.bon) v(xdut.xcore.bonb) v(xdut.xcore.con) v(xdut.xcore.conb)
 +    v(xdut.xcore.clp) v(xdut.xcore.clpb)
 tran 0.1u 2000u 0 1u

@@ -13,11 +13,14 @@ VDVDD  DVDD  0     {dvdd}
 *------------------------------------------------------------------------------
 * Bias current
 *------------------------------------------------------------------------------
-* 500 nA pulled out of IBIAS by a source of 1 GOhm and 1 pF. A
-* deck that turns the source off sets bias_stop after including this file
-* (the last .param wins).
+* 500 nA pulled out of IBIAS by a source of 1 GOhm and 1 pF, which runs out
+* of compliance below about 0.2 V, as a transistor sink does. In power-down
+* the macro ties the pin to AVSS, where the source then carries almost
+* nothing; an ideal 500 nA there stopped the transients with a timestep too
+* small as the pin's switches changed over. A deck that turns the source off
+* sets bias_stop after including this file (the last .param wins).
 .param bias_stop = 1
-IBIAS  IBIAS 0     pwl(0 500n {bias_stop} 500n {bias_stop + 1u} 0)
+BIBIAS IBIAS 0     i = 500n*0.5*(1 - tanh((time - bias_stop)/0.2u))*0.5*(1 + tanh((v(IBIAS) - 0.1)/30m))
 RBIAS  IBIAS 0     1g
 CBIAS  IBIAS 0     1p
 

@@ -49,8 +49,12 @@ XR     E     VBD   AVDD  AVDD  sg13_hv_pmos  w=20u   l=10u  m={replicas}
 * reference's own 60 us time constant to recover. A small nMOS mirror turns
 * the share round in a few microseconds; through the reference's own mirror
 * (NR, 1 pF from AVSS on 28 nA) it took 30 us.
-XQP    Q     VBP   QE    AVDD  sg13_hv_pmos  w=4u    l=90u
-XQE    QE    WAKEB AVDD  AVDD  sg13_hv_pmos  w=1u    l=0.45u
+* XQP's drain is switched, not its source or gate: a source switch swung
+* the channel under its 0.7 pF of gate, and a gate switch joined VBP to AVDD
+* for an instant, and either kicked VBP, and with it OUT by 1 mV, as the
+* window closed.
+XQP    QD    VBP   AVDD  AVDD  sg13_hv_pmos  w=2u    l=45u
+XQE    Q     WAKEB QD    AVDD  sg13_hv_pmos  w=1u    l=0.45u
 XQN    Q     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
 XS     E     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
 * shortfall mirrored 10 times, then 5 times

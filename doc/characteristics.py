@@ -37,6 +37,11 @@ ROWS = (
     ("model_agreement",    "Model offset agreement",           "gain 10, equal corner, sample and codes",  "model and extracted core"),
     ("a3_step",            "A3 trim step at A3's input",       "nominal blocks",                           "extracted core"),
     ("gain_change_taps",   "Time with no gain tap closed",     "three gain changes by kakia_ctrl",         "extracted core and RTL"),
+    ("pd_current_corners", "Supply current, powered down",     "AVDD, bias source on and off",             "extracted core"),
+    ("pd_clamp_gates",     "Pair gate difference, powered down", "bridge pins at AVSS, AVDD, split",       "extracted core"),
+    ("pd_clamp_vsg",       "Pair device Vsg, powered down",    "the same four cases",                      "extracted core"),
+    ("pd_overlap",         "Switch and clamp overlap",         "PD, reset, DVDD lost in 1 us and 1 ms",    "extracted core and RTL"),
+    ("wake",               "Wake-up to 1 mV at OUT",           "gain 10, code ends, largest-offset sample", "extracted core"),
     ("logic_bench",        "Control logic testbench failures", "every gain pair, code edges",              "RTL, Icarus"),
     ("logic_reset",        "Outputs X or Z after reset",       "Icarus",                                   "RTL, Icarus"),
     ("logic_setup",        "Control logic setup slack",        "routed, slow and fast, 5 % derate",        "routed logic"),
@@ -56,6 +61,8 @@ PARAMETERS = (
     ("fc_hz",      "1/f corner of the input noise", "Hz"),
     ("iq_ua",      "AVDD current beside IBIAS",     "uA"),
     ("rout_ohm",   "output resistance",             "Ohm"),
+    ("iq_pd_na",   "AVDD current, powered down",    "nA"),
+    ("rpd_mohm",   "OUT to VREF, powered down",     "MOhm"),
 )
 CORNERS = ("tt", "slow_cold", "fast_hot")
 

@@ -7,12 +7,12 @@ KAKIA design review
 The plan of KAKIA was reviewed before any circuit was drawn, and its findings DR1 to DR11 were folded into
 the plan. A second reading of the plan and the specification added DR12 and DR13, and a review of the first
 cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were found while those were
-mended, and DR22 and DR23 while the control logic and the model were built. A review of the drawn core,
-the model and the logic found DR28 to DR30, of which DR29 and DR30 are listed here. The table below keeps
-each finding with its failing case, its severity, the fix that went into the design (or the reason for
-none) and the test or run that would fail if it came back. Figures come
-from ``signoff run signoff/kakia.toml`` of 2026-12-25, with the op-amp and trim_dac6 extracted from their
-layouts, unless a row says otherwise.
+mended, and DR22 and DR23 while the control logic and the model were built. A review of the plan for the
+power-down mode, the temperature-flat trim step and the drawn macro found DR24 to DR27, and a review of
+the drawn core, the model and the logic found DR28 to DR30. The table below keeps each finding with its
+failing case, its severity, the fix that went into the design (or the reason for none) and the test or
+run that would fail if it came back. Figures come from ``signoff run signoff/kakia.toml`` with the
+op-amp and trim_dac6 extracted from their layouts, unless a row says otherwise.
 
 2. Findings
 -----------
@@ -199,6 +199,51 @@ The findings are listed by number.
        Worst error 9.7 uV at tt.
      - model bench, row model_agreement, which stops if the blocks' vOS2 - vOS1 lies more than 50 uV
        from the readings'; doc/failures.md, item 18
+   * - DR24
+     - In power-down each trim DAC's gate line goes to AVDD. On waking only the reference's 28 nA
+       pulls it back across some 50 pF of unit gates: the units take about 1 ms to come within 2 % of
+       their current (A1's DAC alone, schematic, tt), against a wake-up of 200 us.
+     - high
+     - A wake-up assist a DAC (cells/dac_wake.sp): a replica of the units compares the line with the
+       reference's share and pulls it down by 50 times the shortfall, in a window of some 300 us after
+       the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22.
+       101 us at tt on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample.
+     - wake bench, row wake at every corner; goal of 100 us
+   * - DR25
+     - Two control pins ordered one clock apart cannot order the switches through a reset with the
+       clock stopped or a loss of DVDD, which drops both shifters in an unknown order; a clamp that
+       conducts before its series switch opens ties a bridge pin to AVDD.
+     - high
+     - One pin, PD, whose shifter (cells/ls_pd.sp) reads powered down while DVDD is absent, into a
+       self-timed sequencer at AVDD level (cells/pd_seq.sp) whose phases wait for the last drive to
+       reach its rail: bias off, isolate, clamp, and back in reverse. Reset sets PD asynchronously.
+     - pd_overlap bench (reset with the clock stopped, a power-down cycle, DVDD lost in 1 us and in
+       1 ms), rows pd_overlap and pd_states; the planted sequencer fault
+   * - DR26
+     - A power-down bit loaded with gain and codes makes every wake-up a load of whatever the inputs
+       hold, and the registers live in DVDD flip-flops that the microcontroller's deep sleep clears.
+     - medium
+     - kakia_ctrl takes power-down on an input of its own that touches nothing else. The datasheet
+       states that gain and codes are lost with DVDD and gives the order after DVDD returns: reset,
+       load gain and codes, then wake.
+     - logic bench (wake-ups against other inputs, resets with the clock stopped, power-down around
+       the gain overlap), rows logic_bench and logic_reset; func wakes after reset without a load
+   * - DR27
+     - A DAC reference linear in temperature leaves a parabolic trim step, -4.5 % at both ends at best,
+       and misses +-5 % at ss and ff.
+     - high
+     - Not built yet: a reference that tracks gm1 by construction (a replica of the input pair with a
+       fixed voltage across its gates). Listed in signoff/pending with the stretch row offset_drift.
+     - signoff/pending
+   * - DR28
+     - The model is right only at gain 10, at rest and in the linear range (bandwidth up to 3 times high,
+       gain-2 noise 1.7 times low, no swing limit).
+     - medium
+     - Not built yet: bandwidth and noise at every gain from block runs, swing and slew limits, output
+       impedance from A3's loop, with rows against the transistors. Listed in signoff/pending. The
+       power-down state is in the model now (iq_pd and the released output, from the powerdown block
+       run).
+     - signoff/pending; tests/test_model.py (power-down state)
    * - DR29
      - The stability bench tied the bridge's common mode to VREF, so A3 never drove the difference of
        the two through R3. With the bridge at 0.8 V and VREF at 1.8 V (fast_hot) A3 sources 1.25 V

@@ -14,6 +14,7 @@ from trim.procedure import InstrumentError
 BLOCKS      = Path(__file__).resolve().parent / "blocks"
 TOP         = Path(__file__).resolve().parent.parent / "cells" / "kakia.sp"
 RIG         = Path(__file__).resolve().parent.parent / "benches" / "rig.sp"
+START       = Path(__file__).resolve().parent.parent / "benches" / "nodeset.inc"
 DECKS       = ("ratios", "openloop", "loop")
 A1_BITS     = 6
 A3_BITS     = 5
@@ -42,9 +43,10 @@ class BlockError(Exception):
 #------------------------------------------------------------------------------
 def run_deck(name, header, netlist, folder, whole=False):
     """Figures printed by block deck name, with header and netlist put after
-    its title, and with whole the macro's top level and the benches' rig."""
+    its title, and with whole the macro's top level, the benches' rig and
+    their rough starting point."""
     lines = (BLOCKS / f"{name}.sp").read_text().splitlines(keepends=True)
-    includes = [Path(header).resolve(), Path(netlist).resolve()] + ([TOP, RIG] if whole else [])
+    includes = [Path(header).resolve(), Path(netlist).resolve()] + ([TOP, RIG, START] if whole else [])
     deck = lines[0] + "".join(f'.include "{path}"\n' for path in includes) + "".join(lines[1:])
     folder = Path(folder) / name
     runner = NgspiceInstrument(header, netlist, folder)

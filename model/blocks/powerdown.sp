@@ -3,7 +3,7 @@
 * powerdown.sp  --  power-down current and OUT's path to VREF
 *------------------------------------------------------------------------------
 * model/params.py puts the corner's header, the cells' netlist, the macro's
-* top level and the benches' rig after the title line.
+* top level, the benches' rig and nodeset.inc after the title line.
 
 *------------------------------------------------------------------------------
 * Macro, powered down from 2 us
@@ -28,6 +28,16 @@ XT32   T3_2  dpin  end=0
 XT31   T3_1  dpin  end=0
 XT30   T3_0  dpin  end=0
 XPD    PD    dpin  end=1
+* starting point (nodeset.inc), awake; the control section sets the
+* header's temperature
+.param gain        = 10
+.param code1       = 32
+.param code3       = 16
+.param common      = {vdd/2}
+.param reference   = {vdd/2}
+.param swing       = 0
+.param temperature = 27
+
 XDUT   AVDD  0     DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0  PD    kakia
@@ -36,8 +46,14 @@ CL     OUT   0     10p
 * 10 nA into the released OUT from 300 us
 IOUT   0     OUT   pwl(0 0 300u 0 301u 10n)
 
+* The default trtol of 7 stopped at the power-down entry at fast_hot with a
+* timestep too small.
+.option trtol=1
+
 .control
 set num_threads=1
+alterparam temperature=$temp
+reset
 save i(vavdd) v(out) v(vref)
 tran 0.5u 800u 0 1u
 meas tran iavdd avg i(vavdd) from=200u to=300u > /dev/null

@@ -49,9 +49,11 @@ result. The sequence never searches, so the test time is fixed, and it stops wit
 reading is missing, not a number or more than 1.5 V from VREF, or when the measured step is not positive or
 more than a factor of 2 from nominal. `python3 -m trim.bench offset` runs it on the transistors under the
 sign-off command; tests/test_trim.py runs it against a fake part. Each reading is a DC operating point of
-the whole macro; after the first, Newton starts from the last reading's node voltages with the level
-shifters and DAC switches moved to the new pins, which cuts a reading on the extracted core from about
-30 s of gmin stepping to about 5 s.
+the whole macro. Newton starts from rough values of the nodes that it cannot find from zero
+(benches/nodeset.inc), solves the point twice in one run, the second time from the first solution, and
+keeps the reading only when the two agree within 1 uV at OUT; otherwise the point is solved from zero,
+and a reading that still moves stops the procedure. A reading whose point only ngspice's transient
+fallback reaches is taken from the end of a 4 ms power-up transient with every pin held.
 
 ## 3. Layout
 
@@ -179,7 +181,7 @@ ORFS flow of the control logic takes about a minute, and the model bench about a
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
 limits in signoff/kakia.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Three configurations are run:
+While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Four configurations are run:
 
 | configuration | kind | what it judges |
 |---|---|---|

@@ -171,3 +171,54 @@ when the two agree within 1 uV at OUT, otherwise it is solved from zero in the s
 that still moves stops the procedure. At reltol 1e-4 the second solution moved by up to 4 uV at
 slow_cold and fast_hot, and 9 of 72 readings there went on to a cold start, so the readings are solved
 at reltol 1e-6, where the two solutions agree within a few nV in the same number of iterations.
+
+## 22. DAC wake-up: the units' gate line on 28 nA
+In power-down each trim DAC's gate line VBD is tied to AVDD. On waking, only XMN2's 28 nA pulled it back
+across the gates of the diode and the units, about 50 pF in A1's DAC: it slewed for some 800 us and then
+settled with C/gm of about 60 us, and A1's units took 983 us to come within 2 % of their current (DAC
+alone, schematic, tt), where OUT at gain 10 and the code ends needs 2 %. Three assists were tried, each
+in its own cell (cells/dac_wake.sp), on the same DAC runs:
+1. A slew current of up to 32 times the reference, stopped and latched by a replica of the units that
+   compares the line with the reference's share: 263 us. The replica's node, driven by a few nA, turned
+   the assist off late, and the line went 100 mV below its level, from where the diode's own 60 us time
+   constant set the rest.
+2. The same replica with its shortfall mirrored 50 times onto the line as a pull-down, so that the
+   assist fades as the line nears its level, the share taken from the reference mirror's diode NR: the
+   assist started 30 us late, because NR itself rises from AVSS on 28 nA into 1 pF.
+3. The share taken from VBP by its own copy of XMR through a small nMOS mirror, which settles in a few
+   microseconds. At four times XMR's length the share came out 20 % high at tt and the assist held the
+   line 6 mV low; at five times it held it within 1 mV. A window of 100 us ended the assist before the
+   line had moved at slow_cold, where its swing is 0.6 V (588 us), so the window is some 300 us long
+   and the assist ends by itself. The window's end then kicked OUT by up to 1 mV, first through the
+   switch beside the line (moved under the mirror), then through XQP's gate capacitance on VBP when its
+   source was switched, and through AVDD into VBP when its gate was; XQP's drain is switched now.
+The wake-up at gain 10 and the code ends on the largest-offset sample is then 101 us at tt on the
+extracted core (wake bench).
+
+## 23. Ideal bias source with the pin let go
+In power-down the IBIAS diode is cut from the pin. The benches' ideal 500 nA source then drove the pin
+towards -500 V, and once the pin was tied to AVSS inside the macro, the transients still stopped with a
+timestep too small where the pin's switches changed over. Fix: the pin is tied to AVSS in power-down
+(cells/bias.sp), the series switch is a transmission gate, so that it stays closed while the pin pulls
+the diode node low on waking, and the benches' source runs out of compliance below about 0.2 V
+(benches/rig.sp), as a transistor sink does; at the pin's 2.6 V it is the 500 nA it was.
+
+## 24. Timestep too small at the power-down entry and the wake-up
+Transients of the whole macro through a power-down stopped with a timestep too small at the power-down
+entry or at the wake-up, at ngspice's default trtol of 7 and with steps of up to 1 us, on the extracted
+core at fast_hot and tt. At trtol 1 the pd and pd_overlap runs pass. The wake-up runs, which last 1.5 ms,
+also stopped at steps of up to 0.2 us at one setting and not at another, so the wake bench repeats a
+run that stops so with a finer step and prints the step that held.
+
+## 25. Pair nodes far from AVDD in power-down
+With the gates and the tail clamped to AVDD, the pair's inner nodes SA and SB (2.2 V awake) are joined
+to AVDD only through the pair at Vsg = 0 and would take seconds to follow; the drain-side devices would
+sit at 1 V of reverse Vsg. Fix: SA and SB have clamps of their own; every pair device sits within 1 uV of
+Vsg = 0 in power-down (pd bench).
+
+## 26. Op-amp layout with the input switches and clamps
+The switches' nMOS were drawn in a new row in the substrate ring and the pMOS switches and clamps in a
+second row of the AVDD well. The kit's DRC then found P+ of the new row more than 20 um from the well's
+one tie strip (LU.a), so the well has a second strip below the rows. The layout script also placed no
+gate contact on a 0.45 um gate, whose poly is narrower than its contact row; such a gate now takes one
+centred contact. The cell is DRC clean and matches in LVS (signoff/opamp.toml).
