@@ -135,3 +135,40 @@ When XMR in trim_dac6 went from 2u/9u to 4u/18u, its only well tie stayed at the
 DRC found the far end of its P+ at more than 20 um from it (LU.a, at 63.59, 22). Fix: a second ntap at
 the right end of XMR, joined to the AVDD trunk like the first; the cell is DRC clean and matches in LVS
 (signoff/trim_dac6.toml).
+
+## 20. A whole power-down sequence inside one time step
+On the 1 ms DVDD ramp of pdseq the simulator, at the default charge tolerance, took one 19 ns step across
+the whole sequence, so the three phases could not be told apart. Fix: the bench sets chgtol to 1e-16 C
+and trtol to 1; each phase then takes several steps (about 6 ns each at tt) and the run lasts 13 s.
+
+## 21. Operating point of the power-down cells at -40 C
+With the project's rshunt of 1e14 the first sequencer failed dynamic and true gmin stepping and source
+stepping at slow_cold, and the transient fallback left a state that read 0.38 nA of power-down current
+(pdseq, slow_cold) where the true one is 7 pA. Two causes were found. Inner nodes of the gate stacks
+floated in one of the two states, with nothing but the 1e-14 S shunt at -40 C, and ls_pd set power-down
+only through its 15 nA pull-up, so that gmin stepping settled the sequencer's loops first and then had
+to turn them over. Fix: every inner stack node has a keeper on the gate of its neighbour, and ls_pd
+drives its latch from both IN and its complement like ls_up, with the pull-up kept for DVDD loss. The
+two cells beside the whole macro (schematic op-amps) now converge by gmin stepping at the three corners,
+awake and powered down. A sweep of 80 operating points of the two cells alone (tt, ss, ff, sf, fs;
+-40, 0, 27, 85 C; 3.0 and 3.6 V; both states) still falls back at two sf points (outside CI).
+
+## 22. A phase turned back part way hid from the next one
+The sequencer first read each pair of drives from the net that switches last. When PD returned just as a
+phase began, the first net of the pair had left its rail and the last had not, so the next phase saw
+the pair at rest, and CON rose while CLP was still above 0.35 V (0.03 ns of overlap, pdseq cut pulse,
+slow_cold). Reading CONB directly in the bias and clamp gates and skewing the second inverters of the BON
+and CLP pairs, so that the last net moves only once the first is near its rail, still left 0.31 ns when
+REQ turned as CLP began (ss, -40 C, AVDD 3.6 V). Fix: each device that starts a phase is 0.3u/4u, so a
+drive that turns back reaches its rail before the next phase leaves its own.
+
+## 23. Detector node kicked below AVSS
+A rail detector's output, held by its 0.3u/40u device, drove the connect gate directly. When REQ turned,
+the gate's inner node coupled it to -1.4 V, which opened the gate's pMOS and let CON start (0.84 ns of
+overlap, pdseq, tt). Fix: two plain inverters after each detector.
+
+## 24. Skewed drivers too weak to reach the rail
+With 0.3u/2u on the weak side of the skewed BON and CLPB drivers, CLPB took some 40 ns to come within
+0.32 V of AVDD while its detector had already flipped, and the next phase started 10 ns early by the
+bench's measure (pdseq, tt). Fix: the weak side is 1u/0.45u against 2u (CLPB) and 0.5u/0.45u against
+4u (BON), and the gap is 7.0 ns or more at every corner.
