@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 CONFIG   := signoff/kakia.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL  := iq func ac noise pm opamp_ol dac ls pdseq trim gainerr cmrr rules
+TYPICAL  := iq func ac noise pm opamp_ol dac ls pdseq pd pd_overlap wake trim gainerr cmrr rules
 DRAWN    := opamp trim_dac6
 GDS      := $(DRAWN:%=build/gds/%.gds)
 PYTHON   := python3

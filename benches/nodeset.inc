@@ -68,6 +68,7 @@
 * Every deck starts awake. The sequencer's gates feed back from their own
 * drives, and from zero Newton left them between the rails.
 .nodeset v(xdut.xcore.pdh)=0         v(xdut.xcore.pdl)={vdd}
+.nodeset v(xdut.xcore.xlpd.lat)=0    v(xdut.xcore.xlpd.latb)={vdd}  v(xdut.xcore.xlpd.inb)={dvdd}
 .nodeset v(xdut.xcore.bon)={vdd}     v(xdut.xcore.bonb)=0
 .nodeset v(xdut.xcore.con)={vdd}     v(xdut.xcore.conb)=0
 .nodeset v(xdut.xcore.clp)=0         v(xdut.xcore.clpb)={vdd}

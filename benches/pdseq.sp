@@ -90,14 +90,12 @@ XTP    BR      CONB    GATE    AVDDL   sg13_hv_pmos  w=4u  l=0.45u
 XCL    GATE    CLPB    AVDDL   AVDDL   sg13_hv_pmos  w=1u  l=2u
 CGATE  GATE    0       0.5p
 
-* IBIAS sink, bias diode and its two switches
+* IBIAS sink and the bias cell with its power-down switches
 * About 2 pF of op-amp and DAC gates on VBP beside the bias cell's filter.
 IREF   AVDDL   REFD    500n
 XRD    REFD    REFD    0       0       sg13_hv_nmos  w=2u  l=4u
 XRM    IBIAS   REFD    0       0       sg13_hv_nmos  w=2u  l=4u
-XSW    BIASD   BONB    IBIAS   AVDDL   sg13_hv_pmos  w=2u  l=0.45u
-XBIAS  AVDDL   0       BIASD   VBP     bias
-XPU    VBP     BON     AVDDL   AVDDL   sg13_hv_pmos  w=1u  l=0.45u
+XBIAS  AVDDL   0       IBIAS   VBP     BON     BONB    bias
 CVBP   VBP     0       2p
 
 *------------------------------------------------------------------------------

@@ -361,13 +361,18 @@ def subcircuit_nets(path, name):
 
 def test_nodeset_nodes_are_nets_of_the_macro():
     # A nodeset on a missing node is ignored, or stops ngspice when its value
-    # is an expression, so each must name a net of kakia_core or an op-amp.
+    # is an expression, so each must name a net of kakia_core or of a cell
+    # placed in it.
     core = subcircuit_nets(ROOT / "cells" / "kakia.sp", "kakia_core")
-    opamp = subcircuit_nets(ROOT / "cells" / "opamp.sp", "opamp")
-    amplifiers = {line.split()[0].lower() for line in (ROOT / "cells" / "kakia.sp").read_text().splitlines()
-                  if line.split() and line.split()[-1] == "opamp"}
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "kakia.sp").read_text().lower())
+    body = re.search(r"^\.subckt\s+kakia_core\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)[1]
+    cells = {}
+    for line in body.splitlines():
+        tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+        if tokens and tokens[0].startswith("x") and (ROOT / "cells" / f"{tokens[-1]}.sp").is_file():
+            cells[tokens[0]] = subcircuit_nets(ROOT / "cells" / f"{tokens[-1]}.sp", tokens[-1])
     nodes = re.findall(r"v\(([\w.]+)\)", (ROOT / "benches" / "nodeset.inc").read_text())
-    assert nodes
+    assert nodes and "xa1" in cells and "xlpd" in cells and "xw3" in cells
     for node in nodes:
         path = node.split(".")
         if path[:2] != ["xdut", "xcore"]:
@@ -375,4 +380,4 @@ def test_nodeset_nodes_are_nets_of_the_macro():
         elif len(path) == 3:
             assert path[2] in core, node
         else:
-            assert path[2] in amplifiers and path[3] in opamp, node
+            assert path[2] in cells and path[3] in cells[path[2]], node

@@ -328,7 +328,7 @@ def test_main_needs_signoff_environment(monkeypatch, capsys):
 # ngspice deck and log
 #------------------------------------------------------------------------------
 XDUT = ("XDUT AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10 T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 "
-        "T3_4 T3_3 T3_2 T3_1 T3_0 kakia")
+        "T3_4 T3_3 T3_2 T3_1 T3_0 PD kakia")
 
 
 def pin_levels(deck):
@@ -351,7 +351,7 @@ def test_deck_pin_levels(tmp_path):
     # c1 37 = 100101, c3 5 = 00101, gain 10
     deck = NgspiceInstrument("h", "n", tmp_path).deck(10, 37, 5)
     high = {pin for pin, level in pin_levels(deck).items() if level == "1"}
-    assert len(pin_levels(deck)) == 15
+    assert len(pin_levels(deck)) == 16
     assert high == {"G10", "T1_5", "T1_2", "T1_0", "T3_2", "T3_0"}
     # each latch is checked against its own pin's level
     assert "(v(xdut.xcore.T1H5)[last] lt avdd_v - 0.3)" in deck
@@ -425,7 +425,7 @@ def test_power_up_deck_ramps_the_supply_with_pins_held(tmp_path):
     assert "nodeset" not in deck and "VSOLVE" not in deck
     assert "tran 1e-06 0.004\n" in deck and "let avdd_v = v(RAMP)[last]\n" in deck
     assert "meas tran r_early find r at=0.003\n" in deck
-    assert len(pin_levels(deck)) == 15 and pin_levels(deck)["G2"] == "1"
+    assert len(pin_levels(deck)) == 16 and pin_levels(deck)["G2"] == "1" and pin_levels(deck)["PD"] == "0"
 
 
 class _ScriptedInstrument(NgspiceInstrument):

@@ -6,20 +6,28 @@
 * v(AVDD), because source stepping takes AVDD through 0 V.
 * Needs ideal_shifters.sp.
 .subckt kakia AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10
-+      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
++      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0 PD
 XCORE  AVDD  AVSS  DVDD  INP   INN   VREF  OUT   IBIAS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
-+      T3_4  T3_3  T3_2  T3_1  T3_0
++      T3_4  T3_3  T3_2  T3_1  T3_0  PD
 +      A1OUT A1OUT A2OUT A2OUT OUT   kakia_core
 .ends kakia
 
 .subckt kakia_core AVDD AVSS DVDD INP INN VREF OUT IBIAS G2 G4 G7 G10
-+      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0
++      T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T3_4 T3_3 T3_2 T3_1 T3_0 PD
 +      O1 A1OUT O2 A2OUT O3
 
 *------------------------------------------------------------------------------
 * Shifter outputs as inner nodes
 *------------------------------------------------------------------------------
+* always awake: the tap drives follow the shifters, the sequencer's drives
+* sit at their awake levels
+RG2E   G2H   G2E   1
+RG4E   G4H   G4E   1
+RG7E   G7H   G7E   1
+RG10E  G10H  G10E  1
+VCON   CON   AVSS  {vdd}
+VCLP   CLP   AVSS  0
 XLS    DVDD  AVDD  AVSS
 +      G2    G4    G7    G10   T1_5  T1_4  T1_3  T1_2  T1_1  T1_0
 +      T3_4  T3_3  T3_2  T3_1  T3_0

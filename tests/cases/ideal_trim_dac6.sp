@@ -5,7 +5,7 @@
 * when T[k] is above TB[k], else into TRA. VBP is left to the bias cell,
 * so the supply carries the bit currents alone.
 .subckt trim_dac6 AVDD AVSS VBP TRA TRB
-+ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0
++ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 NR VBD
 
 * steered bits
 BB5    AVDD  TRB   I = {ideal_unit*ideal_weight5} * 0.5*(1 + tanh(20*(v(T5) - v(TB5))))
