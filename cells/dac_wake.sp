@@ -70,4 +70,8 @@ XNE    AD    WAKE  AVSS  AVSS  sg13_hv_nmos  w=2u    l=0.45u
 * Without it the mirror's gate decayed for 100 us and pulled the line 1 mV
 * past its level.
 XBL    F     Q     AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=8u
+* Outside the window Q is held at AVSS. Left to XQN's diode alone it sat
+* at a leakage level, and at slow_cold Newton could not find the operating
+* point of the whole macro (every op fell back to a power-up transient).
+XKQ    Q     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
 .ends dac_wake

@@ -88,12 +88,14 @@ XM7    OUT   VBP   AVDD  AVDD  sg13_hv_pmos  w=10u  l=2.5u  m=5
 * Cc 2.0 pF: GBW = gm1 / (2 pi Cc) = 5.6 uA/V / 12.6 pF = 450 kHz at tt, so
 * the gain-10 bandwidth stays above 20 kHz hot with wcs passives, where
 * gm1 falls as 1/T and Cc rises; 2.5 pF gave 18.9 kHz there.
-* Rz 400 kOhm of rppd keeps the zero in the left half plane near 210 kHz,
+* Rz 480 kOhm of rppd keeps the zero in the left half plane near 175 kHz,
 * where it lifts A3's margin into 12 pF; 1/gm2 is at most 35 kOhm, at the
 * swing end with half the stage-two current. rppd spreads 1.2 times over
 * the corners against rhigh's 2.2 times: an rhigh Rz of 400 kOhm left A3
 * 56.5 degrees at fast_hot (260 kOhm there), and one large enough for
 * fast_hot let gm1 Rz pass unity at wcs and -40 C (A3 34 degrees).
+* 400 kOhm of rppd left A3 55.9 degrees at fast_hot once the input
+* switches were in; 480 kOhm gives 59.3 there and 87.6 at slow_cold.
 XCC    TRB   CZ                cap_cmim      w=36.7u l=36.7u
-XRZ    OUT   CZ    AVSS        rppd          w=0.5u l=786u
+XRZ    OUT   CZ    AVSS        rppd          w=0.5u l=943u
 .ends opamp

@@ -21,10 +21,15 @@ XQN    REQI   REQB   AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 * next phase its delay. The two plain stages keep the weak node off the
 * gates below: driven directly, a detector node was kicked 1.4 V below AVSS
 * when REQ turned and let CON rise under a half-raised CLP.
+* The 37 fF on each detector node is a divider against the long device's
+* 14 fF of gate to drain: without it each 1 ns edge of the input kicked
+* the node 1.4 V past its rail, and at slow_cold the transient stopped
+* there with a timestep too small.
 
 * CON high: CONNH low once CON is near AVDD
 XHC1P  CONHS  CON    AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XHC1N  CONHS  CON    AVSS   AVSS   sg13_hv_nmos  w=0.3u  l=40u
+XHC1C  CONHS  AVSS                 cap_cmim      w=5u    l=5u
 XHC2P  CONHT  CONHS  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XHC2N  CONHT  CONHS  AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XHC3P  CONNH  CONHT  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
@@ -33,6 +38,7 @@ XHC3N  CONNH  CONHT  AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 * CON low: CONL high once CON is near AVSS
 XLC1N  CONLS  CON    AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XLC1P  CONLS  CON    AVDD   AVDD   sg13_hv_pmos  w=0.3u  l=40u
+XLC1C  CONLS  AVDD                 cap_cmim      w=5u    l=5u
 XLC2P  CONLT  CONLS  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XLC2N  CONLT  CONLS  AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XLC3P  CONL   CONLT  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
@@ -41,6 +47,7 @@ XLC3N  CONL   CONLT  AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 * CLPB high: CLPBNH low once CLPB is near AVDD
 XHL1P  CLPBHS CLPB   AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XHL1N  CLPBHS CLPB   AVSS   AVSS   sg13_hv_nmos  w=0.3u  l=40u
+XHL1C  CLPBHS AVSS                 cap_cmim      w=5u    l=5u
 XHL2P  CLPBHT CLPBHS AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XHL2N  CLPBHT CLPBHS AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XHL3P  CLPBNH CLPBHT AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
@@ -49,6 +56,7 @@ XHL3N  CLPBNH CLPBHT AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 * BON low: BONL high once BON is near AVSS
 XLB1N  BONLS  BON    AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XLB1P  BONLS  BON    AVDD   AVDD   sg13_hv_pmos  w=0.3u  l=40u
+XLB1C  BONLS  AVDD                 cap_cmim      w=5u    l=5u
 XLB2P  BONLT  BONLS  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u
 XLB2N  BONLT  BONLS  AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 XLB3P  BONL   BONLT  AVDD   AVDD   sg13_hv_pmos  w=1u    l=0.45u

@@ -26,6 +26,9 @@ BENCHES = (
     ("pm",       "phase margins, four gains, three levels",   ("a1_deg", "a2_deg", "a3_deg", "gain_miss_db", "latch_wrong")),
     ("noise",    "input noise at 1 kHz, three code settings", ("vn_1k_nv", "vn_mid_nv", "latch_wrong")),
     ("trim",     "trim procedure, two mismatch draws",        ("offset_untrimmed_uv", "offset_trimmed_uv")),
+    ("pd",       "powered down: current and pair bias",       ("pd_current_na", "pd_gate_diff_mv", "pd_vsg_mv")),
+    ("pd_overlap", "switch drives through resets and DVDD loss", ("pd_overlap_ns", "state_errors")),
+    ("wake",     "wake-up at the code ends",                  ("wake_us", "wake_sample")),
 )
 
 FIGURES = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")

@@ -206,8 +206,10 @@ The findings are listed by number.
      - high
      - A wake-up assist a DAC (cells/dac_wake.sp): a replica of the units compares the line with the
        reference's share and pulls it down by 50 times the shortfall, in a window of some 300 us after
-       the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22.
-       101 us at tt on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample.
+       the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22,
+       and a stronger assist in item 35. 150.7 us at tt, 178.6 us at slow_cold and 164.9 us at
+       fast_hot (signoff sim on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset
+       sample); the goal of 100 us is not met and stands in signoff/pending.
      - wake bench, row wake at every corner; goal of 100 us
    * - DR25
      - Two control pins ordered one clock apart cannot order the switches through a reset with the
@@ -253,7 +255,9 @@ The findings are listed by number.
        at 0.8 V and at 1.8 V, at VREF + 1 V with the sampler connected, the lowest of the three levels
        and both sampler states at each end at tt, slow_cold and fast_hot. The worst A3 margin is
        57.2 degrees (fast_hot, bridge at 0.8 V, signoff sim on the extracted core) against 61.6 with
-       the bridge at VREF.
+       the bridge at VREF. The input switches then took it to 55.9 degrees; Rz from 400 to 480 kOhm
+       in the op-amp brought it to 59.3 (pm deck at fast_hot), with Cf3 at 0.6 pF tried as well
+       (doc/failures.md, item 34).
      - pm bench, row phase_margin_a3 over every A3 run; tests/test_decks.py (pm checks 14 operating
        points)
    * - DR30

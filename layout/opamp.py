@@ -36,7 +36,7 @@ LOAD_TIE    = dict(w=0.3,   l=2.0,  segments=1, finger_max=0.3)   # XRA, XRB
 CC_SIDE     = 36.7                                                 # XCC w = l
 RZ_DEVICE   = "rppd"                                               # XRZ
 RZ_W        = 0.5                                                  # XRZ w
-RZ_L        = 786.0                                                # XRZ l
+RZ_L        = 943.0                                                # XRZ l
 RZ_SEGMENT_MAX = 66.0                                              # straight pieces
 
 #------------------------------------------------------------------------------

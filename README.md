@@ -5,8 +5,9 @@ bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C on 
 of 2, 4, 7 and 10 set by Kelvin taps on an rhigh string, and its offset is trimmed in production by two
 binary current DACs and a fixed five-reading procedure that a tester runs (trim/). A control block in
 the 1.2 V domain (rtl/kakia_ctrl.sv) loads the gain and both codes and changes gain without opening the
-input loops, and a Verilog-A model (model/kakia.va) stands for the macro in a user's simulation. The
-datasheet is doc/datasheet.md.
+input loops. A PD pin powers the macro down between conversions with every input pair's gates clamped to
+AVDD, so that the pairs age alike, and a Verilog-A model (model/kakia.va) stands for the macro in a user's
+simulation. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -20,22 +21,27 @@ datasheet is doc/datasheet.md.
                  CfA 1.0 pF A1OUT→FB1 and A2OUT→FB2
  IBIAS (500 nA pulled out) ──► bias ── VBP ──► every tail, stage-two load and DAC reference
  G2 G4 G7 G10, T1, T3 (DVDD levels) ──► 15 × ls_up ──► tap switches and DAC switches (AVDD levels)
+ PD (DVDD level) ──► ls_pd ──► pd_seq ──► bias off, input switches, clamps, tap gates, DAC ties (AVDD)
 ```
 
 OUT - VREF = G (INP - INN), G = 280 / (units between the two closed taps).
 
 | cell | file | function | view in the runs |
 |---|---|---|---|
-| opamp | cells/opamp.sp, layout/opamp.py | two-stage Miller op-amp, self-cascoded pMOS pair, weak-inversion stage two, Cc 2.0 pF and an rppd nulling resistor; A1, A2, A3 | extracted layout |
+| opamp | cells/opamp.sp, layout/opamp.py | two-stage Miller op-amp, self-cascoded pMOS pair, weak-inversion stage two, Cc 2.0 pF and an rppd nulling resistor, input switches and power-down clamps; A1, A2, A3 | extracted layout |
 | trim_dac6 | cells/trim_dac6.sp, layout/trim_dac6.py | A1's 6-bit weak-inversion unit DAC, steering into A1's load | extracted layout |
 | trim_dac5 | cells/trim_dac5.sp | A3's 5-bit DAC, same scheme | schematic |
 | gain_string | cells/gain_string.sp | 280 rhigh units with Kelvin taps and 1.0 pF common-mode bypass (written by cells/gain_string.py) | schematic |
 | diff_res | cells/diff_res.sp | R2a, R3a, R2b, R3b of 2 MOhm as eight units each, Cf3 | schematic |
-| bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter | schematic |
+| bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter and the power-down switches | schematic |
 | ls_up | cells/ls_up.sp | DVDD to AVDD level shifter, true and complement | schematic |
+| ls_pd | cells/ls_pd.sp | PD's shifter, which reads powered down while DVDD is absent | schematic |
+| pd_seq | cells/pd_seq.sp | self-timed sequencer at AVDD level: bias, input switches, clamps | schematic |
+| tap_gate | cells/tap_gate.sp | a gain tap's drive, open while the clamps are on | schematic |
+| dac_wake | cells/dac_wake.sp | a trim DAC's power-down ties and wake-up assist | schematic |
 | kakia | cells/kakia.sp | the macro and its core, with estimated loads of the routes between blocks | schematic |
-| kakia_ctrl | rtl/kakia_ctrl.sv | gain and code register with make-before-break gain change, DVDD | Icarus (d_cosim in func), routed by ORFS |
-| kakia_model | model/kakia.va | behavioural model: offset equation, one pole, noise, supply current | OpenVAF in ngspice |
+| kakia_ctrl | rtl/kakia_ctrl.sv | gain and code register with make-before-break gain change and power-down, DVDD | Icarus (d_cosim in func and pd_overlap), routed by ORFS |
+| kakia_model | model/kakia.va | behavioural model: offset equation, one pole, noise, supply current, power-down state | OpenVAF in ngspice |
 
 ## 2. Offset trim
 
@@ -66,7 +72,10 @@ doc/layout_opamp.png and doc/layout_trim_dac6.png, are written from the GDS by d
   A B B A) with dummies at every row end, in one n-well tied to TAIL; the mirror stacks interdigitated with
   dummies; XM6, the mirror and a strip of substrate ties across their middle inside a ring of ties; the
   tail amid the five copies of XM7 in an n-well on AVDD; Cc as one cmim with TRB on the top plate and Rz
-  as twelve straight rppd pieces.
+  as fifteen straight rppd pieces. The power-down devices sit in two rows mirrored about the cell's axis,
+  so that the pair's common centroid stays where it was: the input switches' nMOS and the load ties at
+  the bottom of the nMOS ring, the switches' pMOS and the clamps in the AVDD well below XM7, which has a
+  tie strip below and above its two rows. 155 x 162 um.
 - trim_dac6: the 64 units of the reference diode and the 63 units of the bits in one 16 x 8 array of
   equal 20 um / 10 um devices, each bit's units placed symmetrically about the array's centre (the diode on
   a checkerboard), one filler unit and a ring of dummy units; the reference mirror and the twelve steering
@@ -78,7 +87,28 @@ Every bench of the whole amplifier in signoff/kakia.toml simulates both extracte
 own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on both GDS files as the
 rules bench.
 
-## 4. Control logic and model
+## 4. Power-down
+
+PD high powers the macro down. ls_pd reads powered down while DVDD is absent, whatever the pin held, and
+pd_seq orders the switch drives at AVDD level, each phase waiting for the previous drive to come within a
+threshold of its rail: entering, bias off (VBP to AVDD, the IBIAS diode cut and the pin tied to AVSS, the
+load and DAC reference nodes tied to rails), then the input switches and the gain taps open, then the
+clamps take both pair gates, the pair's inner nodes and the tail (with the pair's n-well) to AVDD;
+leaving, the clamps release, the switches close, then the bias returns. Each trim DAC's gate line, at AVDD
+while powered down, is brought back by an assist (dac_wake) that pulls it down by 50 times the shortfall
+of a replica of its units for some 300 us after the bias returns, and is off in both steady states.
+
+Four benches hold the mode. pd holds the macro powered down and prints the AVDD current with the bias
+source on and off, and each pair's gate difference and the largest |Vsg| of its devices with the bridge
+pins at AVSS, half supply, AVDD and split. pd_overlap takes the switch drives through a reset with the
+clock stopped, a power-down cycle and DVDD lost in 1 us and in 1 ms, with kakia_ctrl in Icarus, and
+prints the time with a series switch and its clamp both conducting and with an op-amp biased while its
+loop is not fully closed. wake (power/wake.py) finds the largest-offset draw of ten and wakes it at gain 10
+with the codes at both ends, printing the time from PD's fall to OUT within 1 mV of its final value.
+pdseq runs the shifter and the sequencer alone. func wakes the macro after reset without a load and takes
+it through one power-down cycle between two gains.
+
+## 5. Control logic and model
 
 kakia_ctrl stores the gain and both codes together on a load strobe and resets to gain 2 and mid codes. A
 gain change closes the new tap, keeps both closed for one clock and then opens the old one. Its power-down
@@ -99,7 +129,7 @@ model bench compares it with the transistors at the codes that the trim procedur
 `make yield` runs the unchanged trim procedure on the model over 10,000 mismatch draws a corner and
 writes doc/yield.md. The datasheet gives both in full.
 
-## 5. Results
+## 6. Results
 
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
@@ -151,7 +181,7 @@ the trim DAC's reference mirror was lengthened): the worst bandwidth is 23.4 kHz
 noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3.0 V, 85 C, bcs).
 `make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
 
-## 6. Commands
+## 7. Commands
 
 | command | what it does |
 |---|---|
@@ -176,7 +206,7 @@ them. The stability bench at slow_cold is the longest single run: on the extract
 point needs some 3000 iterations of gmin stepping, and pm solves one before each of its AC analyses. The
 ORFS flow of the control logic takes about a minute, and the model bench about a minute a sample.
 
-## 7. Sign-off
+## 8. Sign-off
 
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
@@ -190,14 +220,15 @@ While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Four configu
 | signoff/trim_dac6.toml | analog | DRC, LVS and extraction of trim_dac6; its worst DNL over ten samples |
 | signoff/kakia_hot.toml | models | the bandwidth at the two crossings hot with wcs passives, where the first cut missed it |
 
-## 8. Repository
+## 9. Repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file, with the reasons for its sizes beside the devices |
 | layout/ | the layout scripts of the drawn cells and the LU.b and wide-metal measurement |
-| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers, conditions.inc the level-shifter check |
+| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers, conditions.inc the level-shifter check, nodeset.inc the starting point of every operating point |
 | trim/ | the trim procedure, its instruments (ngspice and a fake), the command benches and the fallback count |
+| power/ | the wake-up bench |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |
 | tests/ | pytest tests, their cases and the planted faults |

@@ -7,7 +7,9 @@ microcontroller on IHP SG13G2. It runs from a single 3.0 to 3.6 V supply between
 than 10 uA. Its gain of 2, 4, 7 or 10 is set by Kelvin taps on one rhigh string, so no tap switch carries
 signal current, and its offset is trimmed in production by two binary current DACs that a fixed
 five-reading procedure sets. A small control block in the 1.2 V domain loads the gain and both trim codes
-together and changes gain without opening the input loops.
+together and changes gain without opening the input loops. Between conversions the macro can be powered
+down: every input pair is then isolated from its drivers and both of its gates are clamped to AVDD, so
+that the pair devices sit at equal bias and age alike through years spent powered down.
 
 Features (worst over three corners and ten mismatch samples on the extracted core, section 5):
 - Supply current 9.7 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
@@ -17,6 +19,8 @@ Features (worst over three corners and ten mismatch samples on the extracted cor
 - Input noise of 158 nV/rtHz at 1 kHz, gain 10 (typical), 178 nV/rtHz at most.
 - CMRR of at least 70.9 dB at gain 10 over a 0.8 to 1.8 V common mode.
 - A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 10 uV.
+- Power-down at PD_CURRENT nA with every pair device at Vsg = 0, entered and left by a self-timed
+  sequence, and a wake-up to 1 mV at OUT in WAKE_US us (section 8).
 
 ## 2. Block diagram
 
@@ -32,6 +36,7 @@ The macro is drawn below as it is built in cells/kakia.sp.
                  CfA 1.0 pF A1OUT→FB1 and A2OUT→FB2
  IBIAS (500 nA pulled out) ──► bias ── VBP ──► every tail, stage-two load and DAC reference
  kakia_ctrl (DVDD) ──► G2 G4 G7 G10, T1, T3 ──► 15 × ls_up ──► tap switches and DAC switches (AVDD)
+ kakia_ctrl (DVDD) ──► PD ──► ls_pd ──► pd_seq ──► bias off, input switches, clamps, tap gates, DAC ties
 ```
 
 The transfer is OUT - VREF = G (INP - INN), with G = 280 / (units between the two closed taps). A3 is a
@@ -52,6 +57,7 @@ The analog macro `kakia` has the pins below; the control block `kakia_ctrl` driv
 | G2, G4, G7, G10 | DVDD logic | one-hot gain; two are high only during a gain change |
 | T1_5 .. T1_0 | DVDD logic | A1 trim code, binary, mid code 32 |
 | T3_4 .. T3_0 | DVDD logic | A3 trim code, binary, mid code 16 |
+| PD | DVDD logic | power-down request, high powered down; reads as powered down while DVDD is absent |
 
 The control block `kakia_ctrl` (rtl/kakia_ctrl.sv) has these ports. It runs on DVDD from the
 microcontroller's peripheral clock of up to 20 MHz.
@@ -66,7 +72,7 @@ microcontroller's peripheral clock of up to 20 MHz.
 | t1_in[5:0], t3_in[4:0] | input | A1 and A3 trim codes |
 | g2, g4, g7, g10 | output | to the macro's gain pins, from flip-flops |
 | t1[5:0], t3[4:0] | output | to T1_5..T1_0 and T3_4..T3_0, from flip-flops |
-| pd | output | to the macro's PD pin (not built yet, section 11), from a flip-flop, 1 in reset |
+| pd | output | to the macro's PD pin, from a flip-flop, 1 in reset |
 
 A load takes effect on the next rising edge. The codes change at once. A new gain closes its tap
 on that edge beside the old one, and the old tap opens one clock later, so the input loops never open
@@ -202,24 +208,62 @@ a fake part for the tests. Each reading is a DC value of OUT, so the test time i
 five conversions of the tester; the settling after a code change was not simulated.
 
 A large code drifts with temperature, because the DAC's current does not track gm1. The stretch row of
-the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is missed (section 11).
+the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is missed (section 12).
 
-## 8. Behavioural model
+## 8. Power-down
+
+PD high powers the macro down. Its shifter (ls_pd) reads powered down whenever DVDD is absent, whatever
+PD held, and drives a self-timed sequencer at AVDD level (pd_seq). The sequencer orders three drives, and
+each phase starts only once the previous drive has come within a threshold of its rail.
+
+| phase | entering power-down | leaving power-down |
+|---|---|---|
+| 1 | bias off: VBP to AVDD, the IBIAS diode cut from the pin and the pin tied to AVSS, TRA and TRB of each op-amp and the DAC references tied to their rails | clamps released |
+| 2 | input switches open: transmission gates in series with every pair gate, and the gain taps | input switches closed and the gain taps with them |
+| 3 | clamps on: both pair gates, the pair's inner nodes and the tail, which carries the pair's n-well, to AVDD | bias on |
+
+So a series switch and the clamp of its gate never conduct together, a bridge pin is never tied to AVDD,
+and no op-amp is biased while its loop is open. Powered down, the op-amp outputs are released and the
+string and the difference resistors hold them, and OUT, at VREF through about 10 MOhm. No resistor
+carries current, whatever VREF is.
+
+On waking, each trim DAC's gate line, which sits at AVDD while powered down, must come back to within
+0.7 mV of its level, which on the reference's own 28 nA took about 1 ms. An assist in each DAC (dac_wake)
+compares the line with a replica of the units and pulls it down by 50 times the replica's shortfall for
+some 300 us after the bias returns, and is off in both steady states.
+
+The figures below come from the sign-off run named in section 5, on the extracted core.
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| AVDD current, powered down | bias source on and off | PDC_MIN | PDC_TYP | PDC_MAX | nA |
+| pair gate difference, powered down | bridge pins at AVSS, half supply, AVDD and split | | | GATE_MAX | mV |
+| pair device Vsg, powered down | the same four cases | | | VSG_MAX | mV |
+| switch and clamp overlap | PD cycle, reset with the clock stopped, DVDD lost in 1 us and 1 ms | | | OVL_MAX | ns |
+| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | WAKE_MIN | WAKE_TYP | WAKE_MAX | us |
+
+The power-down current is held to 20 nA at tt (goal 6 nA) and printed at the other corners, where it is
+leakage; the wake-up is held to 200 us (goal 100 us). The gain and codes live in kakia_ctrl's DVDD
+flip-flops and are lost with DVDD, for example in the microcontroller's deep sleep, while the macro
+itself powers down safely. After DVDD returns the order is reset, load gain and codes, then wake.
+
+## 9. Behavioural model
 
 model/kakia.va is a Verilog-A model of the macro, module `kakia_model`, compiled by OpenVAF
 (`make model`) for ngspice. It has the macro's analog pins (AVDD, AVSS, INP, INN, VREF, OUT, IBIAS) and
-takes the gain setting and both codes as parameters. Its output follows the offset equation of
+PD, and takes the gain setting and both codes as parameters. Its output follows the offset equation of
 section 7:
 
     OUT - VREF = G (INP - INN + vn) - G (vOS12 + S1(c1)) - (1 + R3/R2)(vOS3 + S3(c3))
 
 through one pole at gbw/G and an output resistance, where S1 and S3 sum each DAC's bit weights from its
-mid code and vn is white input noise with a 1/f corner. It draws iq from AVDD. The model is
-continuous-time only, because OpenVAF is.
+mid code and vn is white input noise with a 1/f corner. It draws iq from AVDD. With PD above half of
+DVDD it draws iq_pd, lets go of the bias pin and holds OUT at VREF through rpd; the wake-up itself is
+not modelled. The model is continuous-time only, because OpenVAF is.
 
 The parameters in this table come from block runs at each corner (`model_params`, which runs the
-op-amp open loop, the string and difference resistors, and the three op-amps with both DACs in their
-loops at gain 10).
+op-amp open loop, the string and difference resistors, the three op-amps with both DACs in their
+loops at gain 10, and the whole macro held powered down for iq_pd and rpd).
 
 <!-- model parameters: begin -->
 <!-- written by doc/characteristics.py; do not edit by hand -->
@@ -247,7 +291,7 @@ runs the unchanged trim procedure on the model over 10,000 mismatch draws a corn
 30 block runs under mismatch; doc/yield.md holds the result.
 
 
-## 9. Application
+## 10. Application
 
 The bridge connects to INP and INN directly; its arms of about 1 kOhm are the source resistance that the
 bandwidth and noise figures assume. VREF sets the output's zero and must come from a source of 1 kOhm or
@@ -264,21 +308,24 @@ the microcontroller (for example in its flash) and loaded together with the gain
 change never leaves the input loops without a closed tap, which the func bench measures at the switches
 at every corner (row gain_change_taps).
 
-## 10. Layout
+## 11. Layout
 
 A1, A2 and A3 are one drawn op-amp cell, and A1's trim DAC is drawn. The op-amp's pair is split into
 cross-coupled segments with dummies in its own n-well, its mirror is interdigitated, and a strip of
-substrate ties crosses the middle of its nMOS block. The DAC is a 16 x 8 common-centroid array of equal
+substrate ties crosses the middle of its nMOS block. The power-down devices sit in two rows beside the
+pair, mirrored about the cell's axis so that the pair's common centroid stays where it was: the input
+switches' nMOS and the load ties below the mirror, and the switches' pMOS and the clamps in the AVDD well
+below XM7. The cell is 155 x 162 um. The DAC is a 16 x 8 common-centroid array of equal
 units with a ring of dummies. Both are clean in the kit's DRC and match their schematics in LVS, and every
 figure marked "extracted core" in section 5 simulates their extracted netlists. The top level, the string,
-the difference resistors, A3's DAC, the bias and the level shifters are not drawn yet; the routes between
-blocks carry estimated wire loads.
+the difference resistors, A3's DAC, the bias, the level shifters, the power-down shifter and sequencer,
+the tap gates and the DAC wake-up assists are not drawn yet; the routes between blocks carry estimated
+wire loads.
 
-## 11. Not built yet and figures not met
+## 12. Not built yet and figures not met
 
 Every figure not met and every part not built stays in signoff/pending, which CI prints; the list at the
-run of section 5 follows. The power-down mode, which clamps the input pair to equal gate bias so that it
-ages symmetrically, is later work.
+run of section 5 follows.
 
 <!-- pending: begin -->
 <!-- written by doc/characteristics.py; do not edit by hand -->

@@ -259,3 +259,38 @@ With 0.3u/2u on the weak side of the skewed BON and CLPB drivers, CLPB took some
 0.32 V of AVDD while its detector had already flipped, and the next phase started 10 ns early by the
 bench's measure (pdseq, tt). Fix: the weak side is 1u/0.45u against 2u (CLPB) and 0.5u/0.45u against
 4u (BON), and the gap is 7.0 ns or more at every corner.
+
+## 32. Operating point of the whole macro at slow_cold
+At slow_cold the operating point of the whole macro failed dynamic and true gmin stepping and source
+stepping on three samples of ten, each op taking 600 to 880 s before the 4 ms power-up transient that
+stands in (about 340 s more); gain error, trim and CMRR at slow_cold took some 5,000 s of CPU each, and
+the CI run was stopped at its 7,200 s. A full nodeset from the converged transient, reltol 1e-4 and an
+ideal bias source did not help; with the DAC wake-up cells removed the op converged at once. In the
+awake state the assist's share node Q is held only by XQN's diode at zero current and by leakage, and
+at -40 C Newton could not place it. Fix: XKQ ties Q to AVSS outside the wake-up window (cells/dac_wake.sp).
+Every reading of the trim at slow_cold now converges without gmin stepping (trim, slow_cold, 10 samples
+in 61 s), and the wake-up is unchanged within 2.5 us (150.7 us with the tie, 153.1 us without, tt).
+
+## 33. Rail detector kicked past its rail at slow_cold
+At slow_cold the pd transient stopped with a timestep too small 1.77 us in, as CLPB fell: the CLPB
+detector's node swung to -1.4 V through the 14 fF of gate to drain of its 0.3u/40u device. A series
+switch before an always-on long device removed the kick but let the detector flip before its input
+reached the rail, and the smallest gap between phases fell from 8.8 to 1.0 ns (pdseq, tt). Fix: 37 fF
+(cap_cmim, 5u x 5u) from each detector node to the rail that holds it; the pd transient then runs at
+slow_cold and the smallest gap is 41 ns at tt (pdseq). Sign-off's solver settings are unchanged.
+
+## 34. A3's margin after the input switches
+With the series switches and clamps in the op-amp, A3 kept 55.9 degrees at fast_hot (pm, bridge at
+0.8 V, extracted core), against 57.2 before them. Two changes were tried on the pm decks of fast_hot and
+slow_cold, each alone:
+1. Cf3 from 0.5 to 0.6 pF: 58.8 degrees at fast_hot, 89.5 at slow_cold; A1 and A2 unchanged.
+2. Rz from 400 to 480 kOhm (rppd, 943 um in fifteen pieces): 59.3 degrees at fast_hot, 87.6 at
+   slow_cold, and A1 and A2 gain 5 and 7 degrees at fast_hot.
+Fix: the second, in the op-amp change that the switches made anyway; the cell grows by 6 um in width.
+
+## 35. A stronger wake-up assist overshoots
+The wake-up takes 150.7 us at tt, 178.6 us at slow_cold and 164.9 us at fast_hot (wake), against a goal
+of 100 us; A1's gate line slews 0.4 to 0.6 V on some 280 nA of assist for about 100 us. Doubling the
+mirror onto the line (XN4 m=10) halved the slew, but the assist turned off late and left the line 3 mV
+low, from where the reference's own 60 us time constant set the rest: 192.3 us at slow_cold (c1 63, c3
+31). The goal stays open in signoff/pending.
