@@ -171,22 +171,17 @@ foreach bridge 0 0.8 1.8
         end
       end
 
-      * A1 and A2 opened together: common mode (1), differential mode (-1).
-      * Each AC analysis solves its own operating point, and reset before it
-      * starts that from nodeset.inc as the op above: from the last analysis'
-      * solution, 19 of them at slow_cold went to gmin stepping, and the
-      * bench took 21 minutes there. reset also undoes the alters, so each
-      * analysis sets its own.
+      * A1 and A2 opened together: common mode (1), differential mode (-1)
       if $bridge = 0
         foreach sign 1 -1
-          reset
           alter @vz1[acmag] = 1
           alter @vz2[acmag] = $sign
           ac dec 20 100 10meg
           let tv1 = -v(o1)/v(a1out)
           let tv2 = -v(o2)/v(a2out)
           set voltage = $curplot
-          reset
+          alter @vz1[acmag] = 0
+          alter @vz2[acmag] = 0
           alter @iz1[acmag] = 1
           alter @iz2[acmag] = $sign
           ac dec 20 100 10meg
@@ -194,6 +189,8 @@ foreach bridge 0 0.8 1.8
           let ti2 = -vz2#branch/(vz2#branch + $sign)
           let t1 = ({$voltage}.tv1*ti1 - 1)/({$voltage}.tv1 + ti1 + 2)
           let t2 = ({$voltage}.tv2*ti2 - 1)/({$voltage}.tv2 + ti2 + 2)
+          alter @iz1[acmag] = 0
+          alter @iz2[acmag] = 0
           foreach amp 1 2
             let tmag = mag(t$amp)
             let tph = cph(t$amp)*180/pi
@@ -225,7 +222,6 @@ foreach bridge 0 0.8 1.8
       * gain 10, so it is opened at gain 10 only.
       if $g eq 10
         foreach sample $samplers
-          reset
           if $sample = 0
             alter @vck[dc] = 0
             alter @vckb[dc] = $avdd_level
@@ -234,15 +230,12 @@ foreach bridge 0 0.8 1.8
           ac dec 20 100 10meg
           let tv3 = -v(o3)/v(out)
           set voltage = $curplot
-          reset
-          if $sample = 0
-            alter @vck[dc] = 0
-            alter @vckb[dc] = $avdd_level
-          end
+          alter @vz3[acmag] = 0
           alter @iz3[acmag] = 1
           ac dec 20 100 10meg
           let ti3 = -vz3#branch/(vz3#branch + 1)
           let t3 = ({$voltage}.tv3*ti3 - 1)/({$voltage}.tv3 + ti3 + 2)
+          alter @iz3[acmag] = 0
           let tmag = mag(t3)
           let tph = cph(t3)*180/pi
           meas ac fc when tmag=1 fall=1
