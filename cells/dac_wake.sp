@@ -43,17 +43,19 @@ XWBN   WAKEB WAKE  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 * onto the line as a pull-down, which ends by itself as the line reaches its
 * level. It only ever pulls down, since the line starts from AVDD.
 XR     E     VBD   AVDD  AVDD  sg13_hv_pmos  w=20u   l=10u  m={replicas}
-* The replica's share, 7 nA, is a quarter of XMR's 28 nA. XQP is XMR at
-* five times the length: at four times (72 um) the share came out 20 %
-* high at tt and the assist held the line 6 mV low, which then took the
-* reference's own 60 us time constant to recover. A small nMOS mirror turns
-* the share round in a few microseconds; through the reference's own mirror
-* (NR, 1 pF from AVSS on 28 nA) it took 30 us.
+* The replica's share, 7 nA, is a quarter of XMR's 28 nA, taken by XQP at
+* about a fifth of XMR's W/L. At a quarter (4u/72u) the share came out
+* 20 % high at tt and the assist held the line 6 mV low, which then took
+* the reference's own 60 us time constant to recover. At 2u/45u the
+* largest-offset draw at tt stopped 1.8 mV high and woke in 227 us; 2u/43u
+* (5 % more share) woke it in 134 us. A small nMOS mirror turns the share
+* round in a few microseconds; through the reference's own mirror (NR,
+* 1 pF from AVSS on 28 nA) it took 30 us.
 * XQP's drain is switched, not its source or gate: a source switch swung
 * the channel under its 0.7 pF of gate, and a gate switch joined VBP to AVDD
 * for an instant, and either kicked VBP, and with it OUT by 1 mV, as the
 * window closed.
-XQP    QD    VBP   AVDD  AVDD  sg13_hv_pmos  w=2u    l=45u
+XQP    QD    VBP   AVDD  AVDD  sg13_hv_pmos  w=2u    l=43u
 XQE    Q     WAKEB QD    AVDD  sg13_hv_pmos  w=1u    l=0.45u
 XQN    Q     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
 XS     E     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
@@ -70,8 +72,12 @@ XNE    AD    WAKE  AVSS  AVSS  sg13_hv_nmos  w=2u    l=0.45u
 * Without it the mirror's gate decayed for 100 us and pulled the line 1 mV
 * past its level.
 XBL    F     Q     AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=8u
-* Outside the window Q is held at AVSS. Left to XQN's diode alone it sat
-* at a leakage level, and at slow_cold Newton could not find the operating
-* point of the whole macro (every op fell back to a power-up transient).
+* Outside the window Q, F and AD are held at AVSS. Left to a diode at zero
+* current (Q, F) or between two off devices (AD), each sat at a leakage
+* level, and at slow_cold Newton could not find the operating point of the
+* whole macro on some mismatch draws (each op then fell back to a power-up
+* transient). With Q alone held, two draws of ten still failed.
 XKQ    Q     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
+XKF    F     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
+XKA    AD    WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
 .ends dac_wake

@@ -188,6 +188,10 @@ def main(argv=None):
 
     corners = crossing_corners()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True).stdout.strip()
+    if commit and changed:
+        commit += " with uncommitted changes"
     stamp = datetime.date.today().isoformat()
 
     # A pass with --only keeps the other benches' results of earlier passes,

@@ -207,9 +207,9 @@ The findings are listed by number.
      - A wake-up assist a DAC (cells/dac_wake.sp): a replica of the units compares the line with the
        reference's share and pulls it down by 50 times the shortfall, in a window of some 300 us after
        the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22,
-       and a stronger assist in item 35. 150.7 us at tt, 178.6 us at slow_cold and 164.9 us at
-       fast_hot (signoff sim on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset
-       sample); the goal of 100 us is not met and stands in signoff/pending.
+       and three more in item 35. 133.9 us at tt, 178.1 us at slow_cold and 96.9 us at fast_hot
+       (signoff sim on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample); the
+       goal of 100 us is not met and stands in signoff/pending.
      - wake bench, row wake at every corner; goal of 100 us
    * - DR25
      - Two control pins ordered one clock apart cannot order the switches through a reset with the

@@ -19,39 +19,39 @@ The crossings are the corners of the specification's ranges that the three signe
 
 ## 2. opamp_ol: op-amp open-loop gain into A1's load
 
-The opamp_ol bench printed these figures at each crossing (run of 2026-12-25, commit b29e43c).
+The opamp_ol bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | a0_worst_db | a0_rest_db |
 |---|---|---|
-| slow_hot | 112.59 | 114.49 |
-| fast_hot_low_wcs | 110.76 | 113.64 |
-| fast_hot_low_bcs | 102.96 | 109.6 |
+| slow_hot | 112.6 | 114.5 |
+| fast_hot_low_wcs | 110.77 | 113.64 |
+| fast_hot_low_bcs | 102.99 | 109.61 |
 | fast_cold | 119.88 | 121.27 |
 | slow_bcs | 114.61 | 117.11 |
 
 Rows of the macro's configuration judged at these corners:
 
-- opamp_gain: met on the schematic: 102.964 dB (at least 100) at fast_hot_low_bcs; 5 values from 102.96 to 119.88 (2026-12-25, commit b29e43c)
+- opamp_gain: met on the schematic: 102.99 dB (at least 100) at fast_hot_low_bcs; 5 values from 102.99 to 119.88
 
 ## 3. dac: trim_dac6 code sweep
 
-The dac bench printed these figures at each crossing (run of 2026-12-25, commit b29e43c).
+The dac bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | dnl_worst_lsb | step_na | span_na |
 |---|---|---|---|
-| slow_hot | 0.026554..0.082671(sigma 0.0196) | 0.8477..0.92468(sigma 0.0219) | 53.405..58.255(sigma 1.38) |
-| fast_hot_low_wcs | 0.02683..0.083387(sigma 0.0198) | 0.84746..0.92598(sigma 0.0224) | 53.39..58.337(sigma 1.41) |
-| fast_hot_low_bcs | 0.026834..0.083405(sigma 0.0198) | 0.84746..0.92598(sigma 0.0224) | 53.39..58.337(sigma 1.41) |
-| fast_cold | 0.047387..0.13756(sigma 0.0323) | 0.82278..0.93673(sigma 0.0322) | 51.835..59.014(sigma 2.03) |
-| slow_bcs | 0.046534..0.1353(sigma 0.0318) | 0.80856..0.91728(sigma 0.0307) | 50.939..57.789(sigma 1.93) |
+| slow_hot | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
+| fast_hot_low_wcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
+| fast_hot_low_bcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
+| fast_cold | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
+| slow_bcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
 
 Rows of the macro's configuration judged at these corners:
 
-- dac_dnl: met on the schematic: 0.137562 step (at most 0.3) at fast_cold sample 10; 50 values from 0.026554 to 0.13756 (2026-12-25, commit b29e43c)
+- dac_dnl: not measured: 50 of 50 runs gave no value: at slow_hot sample 1, ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due to error! and 1 more; see build/crossings/dac/spec/dac/slow_hot_sample_1/run.log
 
 ## 4. ls: level shifters
 
-The ls bench printed these figures at each crossing (run of 2026-12-25, commit b29e43c).
+The ls bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | ls_errors | ls_delay_us |
 |---|---|---|
@@ -63,83 +63,133 @@ The ls bench printed these figures at each crossing (run of 2026-12-25, commit b
 
 Rows of the macro's configuration judged at these corners:
 
-- level_shifter: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0 (2026-12-25, commit b29e43c)
+- level_shifter: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
 
 ## 5. ac: bandwidth at gain 10
 
-The ac bench printed these figures at each crossing (run of 2026-12-25, commit b29e43c).
+The ac bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | bw_khz | gain_miss_db | latch_wrong | op_fallback |
 |---|---|---|---|---|
-| slow_hot | 23.401 | 0.00079 | 0 | 0 |
-| fast_hot_low_wcs | 24.033 | 0.00056 | 0 | 0 |
-| fast_hot_low_bcs | 31.957 | 0.0009 | 0 | 0 |
-| fast_cold | 30.478 | 0.00064 | 0 | 0 |
-| slow_bcs | 42.781 | 0.00108 | 0 | 0 |
+| slow_hot | 22.878 | 0.00079 | 0 | 0 |
+| fast_hot_low_wcs | 23.483 | 0.00056 | 0 | 0 |
+| fast_hot_low_bcs | 31.208 | 0.0009 | 0 | 0 |
+| fast_cold | 29.814 | 0.00064 | 0 | 0 |
+| slow_bcs | 41.699 | 0.00108 | 0 | 0 |
 
 Rows of the macro's configuration judged at these corners:
 
-- bandwidth: met on the schematic: 23.4012 kHz (at least 20) at slow_hot; 5 values from 23.401 to 42.781 (2026-12-25, commit b29e43c)
-- ac_gain: met on the schematic: 0.00108 dB (at most 0.1) at slow_bcs; 5 values from 0.00056 to 0.00108 (2026-12-25, commit b29e43c)
-- ac_latches: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0 (2026-12-25, commit b29e43c)
-- ac_operating_point: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0 (2026-12-25, commit b29e43c)
+- bandwidth: met on the schematic: 22.8776 kHz (at least 20) at slow_hot; 5 values from 22.878 to 41.699
+- ac_gain: met on the schematic: 0.00108 dB (at most 0.1) at slow_bcs; 5 values from 0.00056 to 0.00108
+- ac_latches: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
+- ac_operating_point: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
 
 ## 6. pm: phase margins, four gains, three levels
 
-The pm bench printed these figures at each crossing (run of 2026-12-25, commit b29e43c; fast_cold, slow_bcs rerun from commit 157cb33).
+The pm bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | a1_deg | a2_deg | a3_deg | gain_miss_db | latch_wrong |
 |---|---|---|---|---|---|
-| slow_hot | 85.832 | 94.97 | 79.715 | 0.00021045 | 0 |
-| fast_hot_low_wcs | 86.409 | 95.356 | 79.77 | 0.00045426 | 0 |
-| fast_hot_low_bcs | 69.368 | 75.331 | 61.409 | 0.00083901 | 0 |
-| fast_cold | 103.99 | 114.95 | 90.025 | 0.00010991 | 0 |
-| slow_bcs | 79.639 | 88.207 | 68.523 | 0.00016625 | 0 |
+| slow_hot | 91.441 | 101.3 | 81.566 | 0.00020526 | 0 |
+| fast_hot_low_wcs | 92.092 | 101.81 | 81.622 | 0.00045337 | 0 |
+| fast_hot_low_bcs | 73.576 | 80.793 | 60.592 | 0.00083828 | 0 |
+| fast_cold | not printed | not printed | not printed | not printed | not printed |
+| slow_bcs | 85.254 | 95.175 | 69.208 | 0.00013855 | 0 |
 
 Rows of the macro's configuration judged at these corners:
 
-- phase_margin_a1: met on the schematic: 79.6393 deg (at least 55) at slow_bcs; 2 values from 79.639 to 103.99 (2026-12-25, commit 157cb33)
-- phase_margin_a2: met on the schematic: 88.2068 deg (at least 55) at slow_bcs; 2 values from 88.207 to 114.95 (2026-12-25, commit 157cb33)
-- phase_margin_a3: met on the schematic: 68.5235 deg (at least 55) at slow_bcs; 2 values from 68.523 to 90.025 (2026-12-25, commit 157cb33)
-- pm_gain: met on the schematic: 0.000166253 dB (at most 0.1) at slow_bcs; 2 values from 0.00010991 to 0.00016625 (2026-12-25, commit 157cb33)
-- pm_latches: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-25, commit 157cb33)
-- pm_operating_point: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-25, commit 157cb33)
+- phase_margin_a1: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- phase_margin_a2: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- phase_margin_a3: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- pm_gain: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- pm_latches: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- pm_operating_point: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
 
 ## 7. noise: input noise at 1 kHz, three code settings
 
-The noise bench printed these figures at each crossing (run of 2026-12-25, commit 8b469f6).
+The noise bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | vn_1k_nv | vn_mid_nv | latch_wrong |
 |---|---|---|---|
-| slow_hot | 191.21 | 186.57 | 0 |
-| fast_hot_low_wcs | 185.99 | 181.63 | 0 |
-| fast_hot_low_bcs | 179.85 | 175.35 | 0 |
-| fast_cold | 131.52 | 128.31 | 0 |
-| slow_bcs | 127.78 | 124.23 | 0 |
+| slow_hot | 190.11 | 187.02 | 0 |
+| fast_hot_low_wcs | 184.87 | 181.93 | 0 |
+| fast_hot_low_bcs | 178.69 | 175.66 | 0 |
+| fast_cold | 130.28 | 128.37 | 0 |
+| slow_bcs | 126.56 | 124.45 | 0 |
 
 Rows of the macro's configuration judged at these corners:
 
-- noise: met on the schematic: 191.205 nV/rtHz (at most 200) at slow_hot; 5 values from 127.78 to 191.21
-- rhigh_noise: met on the schematic: 53.0037 nV/rtHz (at least 40) at slow_bcs; 5 values from 53.004 to 73.475
-- noise_gain: met on the schematic: 0.00131384 dB (at most 0.1) at slow_bcs; 5 values from 0.00070314 to 0.0013138
+- noise: met on the schematic: 190.113 nV/rtHz (at most 200) at slow_hot; 5 values from 126.56 to 190.11
+- rhigh_noise: met on the schematic: 53.0036 nV/rtHz (at least 40) at slow_bcs; 5 values from 53.004 to 73.474
+- noise_gain: met on the schematic: 0.00130596 dB (at most 0.1) at slow_bcs; 5 values from 0.00070907 to 0.001306
 - noise_latches: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
 - noise_operating_point: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
 
 ## 8. trim: trim procedure, two mismatch draws
 
-The trim bench printed these figures at each crossing (run of 2026-12-25, commit 8b469f6; slow_bcs rerun from commit 363914f).
+The trim bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
 
 | crossing | offset_untrimmed_uv | offset_trimmed_uv |
 |---|---|---|
-| slow_hot | -1188.6..-805.29(sigma 271) | -81.351..56.13(sigma 97.2) |
-| fast_hot_low_wcs | -1193.9..-799.64(sigma 279) | 21.198..92.413(sigma 50.4) |
-| fast_hot_low_bcs | -1193.8..-799.62(sigma 279) | 21.198..92.41(sigma 50.4) |
-| fast_cold | -975.59..-739.71(sigma 167) | -39.17..39.646(sigma 55.7) |
-| slow_bcs | -954.06..-724.18(sigma 163) | -15.186..42.333(sigma 40.7) |
+| slow_hot | -640.04..-412.7(sigma 161) | -92.52..-62.431(sigma 21.3) |
+| fast_hot_low_wcs | -630.75..-395.04(sigma 167) | -53.859..80.568(sigma 95.1) |
+| fast_hot_low_bcs | -630.72..-395.04(sigma 167) | -53.869..80.565(sigma 95.1) |
+| fast_cold | -653.19..-421.19(sigma 164) | -41.509..33.066(sigma 52.7) |
+| slow_bcs | -648.05..-420.51(sigma 161) | -8.979..52.488(sigma 43.5) |
 
 Rows of the macro's configuration judged at these corners:
 
-- offset_trimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
-- offset_untrimmed: not measured: 1 of 10 runs gave no value: at slow_bcs sample 2, the command of bench trim exited with 1: trim bench offset stopped, no code set: reading 1 of 5 (r2, gain 2, c1 32, c3 16): the operating point converged only through the transient fallback; see build/crossings/trim/spec/trim/slow_bcs_sample_2/reading01_g2_c32_16/again/ngspice.log; see build/crossings/trim/spec/trim/slow_bcs_sample_2/command.log
-- offset_trimmed: met on the schematic: 42.333 uV (at least -200, at most 200) at slow_bcs sample 1; 2 values from -15.186 to 42.333 (2026-12-25, commit 363914f)
-- offset_untrimmed: measured on the schematic: -724.184 uV (no limit) at slow_bcs sample 1; 2 values from -954.06 to -724.18 (2026-12-25, commit 363914f)
+- offset_trimmed: met on the schematic: -92.52 uV (at least -200, at most 200) at slow_hot sample 1; 10 values from -92.52 to 80.568
+- offset_untrimmed: measured on the schematic: -640.036 uV (no limit) at slow_hot sample 1; 10 values from -653.19 to -395.04
+
+## 9. pd: powered down: current and pair bias
+
+The pd bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+
+| crossing | pd_current_na | pd_gate_diff_mv | pd_vsg_mv |
+|---|---|---|---|
+| slow_hot | 0.99576 | 0 | 0.002 |
+| fast_hot_low_wcs | 8.6643 | 0.001 | 0.008 |
+| fast_hot_low_bcs | 8.6669 | 0.001 | 0.008 |
+| fast_cold | 2.3313 | 0 | 0.002 |
+| slow_bcs | 0.099288 | 0 | 0 |
+
+Rows of the macro's configuration judged at these corners:
+
+- pd_current: met on the schematic: 8.66688 nA (at most 20) at fast_hot_low_bcs; 5 values from 0.099288 to 8.6669
+- pd_current_corners: measured on the schematic: 0.99576 nA (no limit) at slow_hot; 5 values from 0.099288 to 8.6669
+- pd_clamp_gates: met on the schematic: 0.001 mV (at most 1) at fast_hot_low_wcs; 5 values from 0 to 0.001
+- pd_clamp_vsg: met on the schematic: 0.008 mV (at most 50) at fast_hot_low_wcs; 5 values from 0 to 0.008
+
+## 10. pd_overlap: switch drives through resets and DVDD loss
+
+The pd_overlap bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+
+| crossing | pd_overlap_ns | state_errors |
+|---|---|---|
+| slow_hot | 0 | 0 |
+| fast_hot_low_wcs | 0 | 0 |
+| fast_hot_low_bcs | 0 | 0 |
+| fast_cold | 0 | 0 |
+| slow_bcs | 0 | 0 |
+
+Rows of the macro's configuration judged at these corners:
+
+- pd_overlap: met on the schematic: 0 ns (at most 0) at slow_hot; 5 values from 0 to 0
+- pd_states: met on the schematic: 0 (at most 0) at slow_hot; 5 values from 0 to 0
+
+## 11. wake: wake-up at the code ends
+
+The wake bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+
+| crossing | wake_us | wake_sample |
+|---|---|---|
+| slow_hot | 321.54 | 8 |
+| fast_hot_low_wcs | 307.09 | 8 |
+| fast_hot_low_bcs | 314.61 | 8 |
+| fast_cold | 142.75 | 3 |
+| slow_bcs | not printed | not printed |
+
+Rows of the macro's configuration judged at these corners:
+
+- wake: not measured: 1 of 5 runs gave no value: at slow_bcs, the command of bench wake had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/wake/spec/wake/slow_bcs/command.log

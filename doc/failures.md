@@ -267,9 +267,13 @@ stands in (about 340 s more); gain error, trim and CMRR at slow_cold took some 5
 the CI run was stopped at its 7,200 s. A full nodeset from the converged transient, reltol 1e-4 and an
 ideal bias source did not help; with the DAC wake-up cells removed the op converged at once. In the
 awake state the assist's share node Q is held only by XQN's diode at zero current and by leakage, and
-at -40 C Newton could not place it. Fix: XKQ ties Q to AVSS outside the wake-up window (cells/dac_wake.sp).
-Every reading of the trim at slow_cold now converges without gmin stepping (trim, slow_cold, 10 samples
-in 61 s), and the wake-up is unchanged within 2.5 us (150.7 us with the tie, 153.1 us without, tt).
+at -40 C Newton could not place it. A tie of Q to AVSS outside the wake-up window brought the trim at
+slow_cold to 61 s for ten samples, with the wake-up within 2.5 us of what it was (150.7 us with the tie,
+153.1 us without, tt). Once the op-amp's Rz and the sequencer's detector capacitors had moved every
+later device's mismatch draw, samples 7 and 8 at slow_cold failed once more; F (the mirror's diode) and
+AD (between XN4 and XNE, both off) were the nodes left to leakage. Fix: XKQ, XKF and XKA tie Q, F and AD
+to AVSS outside the window (cells/dac_wake.sp); every reading of the trim at slow_cold then converges
+without gmin stepping (trim, slow_cold, ten samples in 76 s).
 
 ## 33. Rail detector kicked past its rail at slow_cold
 At slow_cold the pd transient stopped with a timestep too small 1.77 us in, as CLPB fell: the CLPB
@@ -288,9 +292,17 @@ slow_cold, each alone:
    slow_cold, and A1 and A2 gain 5 and 7 degrees at fast_hot.
 Fix: the second, in the op-amp change that the switches made anyway; the cell grows by 6 um in width.
 
-## 35. A stronger wake-up assist overshoots
-The wake-up takes 150.7 us at tt, 178.6 us at slow_cold and 164.9 us at fast_hot (wake), against a goal
-of 100 us; A1's gate line slews 0.4 to 0.6 V on some 280 nA of assist for about 100 us. Doubling the
-mirror onto the line (XN4 m=10) halved the slew, but the assist turned off late and left the line 3 mV
-low, from where the reference's own 60 us time constant set the rest: 192.3 us at slow_cold (c1 63, c3
-31). The goal stays open in signoff/pending.
+## 35. The wake-up and the assist's share
+The wake-up took 150.7 us at tt, 178.6 us at slow_cold and 164.9 us at fast_hot (wake), against a goal
+of 100 us; A1's gate line slews 0.4 to 0.6 V on some 280 nA of assist for about 100 us. Three changes
+were tried on the wake decks of the largest-offset draw, c1 63 and c3 31:
+1. The mirror onto the line doubled (XN4 m=10): the slew halved, but the assist turned off late and left
+   the line 3 mV low, from where the reference's own 60 us time constant set the rest: 192.3 us at
+   slow_cold against 178.6.
+2. Once Rz and the detector capacitors had moved the mismatch draws, the largest-offset draw at tt was
+   sample 3, whose assist stopped 1.8 mV above the line's level and woke in 227 us, past the row's
+   200 us. The share mirror four times larger in area (XQN and XS 4u/16u), for less mismatch: 239 us.
+3. 5 % more share (XQP 2u/43u instead of 2u/45u), so that the assist ends nearer the level: 133.9 us at
+   tt, 178.1 us at slow_cold and 96.9 us at fast_hot (wake, three corners).
+The third is kept; the goal of 100 us stays open in signoff/pending. What is left is the last
+millivolts on the reference's own time constant, which a faster DAC reference would shorten.
