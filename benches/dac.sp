@@ -12,7 +12,8 @@ VDD    AVDD    0       {vdd}
 VDAC   DACVDD  0       {vdd}
 IB     IBIAS   0       500n
 RB     IBIAS   0       100meg
-XB     AVDD    0       IBIAS   VBP   bias
+* bias on: BON at AVDD, BONB at AVSS
+XB     AVDD    0       IBIAS   VBP   AVDD  0     bias
 
 * load nodes
 * Sources stand in for the op-amp's load nodes, which are low-impedance at DC
