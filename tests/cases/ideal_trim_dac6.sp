@@ -25,7 +25,8 @@ BA0    AVDD  TRA   I = {ideal_unit*ideal_weight0} * 0.5*(1 - tanh(20*(v(T0) - v(
 *------------------------------------------------------------------------------
 * Bias
 *------------------------------------------------------------------------------
-.subckt bias AVDD AVSS IBIAS VBP
+* BON and BONB, the power-down drives, are left unused.
+.subckt bias AVDD AVSS IBIAS VBP BON BONB
 RD     AVDD  IBIAS 1meg
 RF     IBIAS VBP   100k
 .ends bias
