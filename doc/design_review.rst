@@ -9,7 +9,8 @@ the plan. A second reading of the plan and the specification added DR12 and DR13
 cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were found while those were
 mended, and DR22 and DR23 while the control logic and the model were built. A review of the plan for the
 power-down mode, the temperature-flat trim step and the drawn macro found DR24 to DR27, and a review of
-the drawn core, the model and the logic found DR28 to DR30. The table below keeps each finding with its
+the drawn core, the model and the logic found DR28 to DR30, with three smaller findings of the same
+reading, R1 to R3. The table below keeps each finding with its
 failing case, its severity, the fix that went into the design (or the reason for none) and the test or
 run that would fail if it came back. Figures come from ``signoff run signoff/kakia.toml`` with the
 op-amp and trim_dac6 extracted from their layouts, unless a row says otherwise.
@@ -208,7 +209,7 @@ The findings are listed by number.
        reference's share and pulls it down by 50 times the shortfall, in a window of some 300 us after
        the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22,
        and three more in item 35. 133.9 us at tt, 178.1 us at slow_cold and 96.9 us at fast_hot
-       (signoff sim on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample); the
+       (CI run of commit 9bef0e7 on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample); the
        goal of 100 us is not met and stands in signoff/pending.
      - wake bench, row wake at every corner; goal of 100 us
    * - DR25
@@ -256,8 +257,8 @@ The findings are listed by number.
        and both sampler states at each end at tt, slow_cold and fast_hot. The worst A3 margin is
        57.2 degrees (fast_hot, bridge at 0.8 V, signoff sim on the extracted core) against 61.6 with
        the bridge at VREF. The input switches then took it to 55.9 degrees; Rz from 400 to 480 kOhm
-       in the op-amp brought it to 59.3 (pm deck at fast_hot), with Cf3 at 0.6 pF tried as well
-       (doc/failures.md, item 34).
+       in the op-amp brought it to 59.3 (pm at fast_hot, CI run of commit 9bef0e7), with Cf3 at
+       0.6 pF tried as well (doc/failures.md, item 34).
      - pm bench, row phase_margin_a3 over every A3 run; tests/test_decks.py (pm checks 14 operating
        points)
    * - DR30
@@ -271,3 +272,26 @@ The findings are listed by number.
        stops the procedure.
      - tests/test_trim.py (agreement, a cold start that agrees, a reading that does not repeat); trim at
        tt, ten samples, offset_trimmed moved by 8.7 uV on sample 10 and at most 0.12 uV on the others
+   * - R1
+     - At ss, 3.0 V, -40 C with bcs passives one of the two crossing draws stopped the trim before any
+       code was set: its first operating point was reached only by ngspice's transient fallback, which
+       the procedure refuses, while a power-up transient of the same part settles normally.
+     - medium
+     - A reading whose operating point only the fallback reaches is taken from the end of a power-up
+       transient with every pin held, with the latch check of an operating point, and says so in its
+       log. The crossing's trim then set codes on both draws (-9.0 and +52.5 uV trimmed).
+     - tests/test_trim.py (power-up deck, fallback read from a power-up); crossings, trim at slow_bcs
+       (doc/crossings.md, commit 4f647e6)
+   * - R2
+     - doc/crossings.md carried the build machine's absolute paths, and its runs named the commit
+       checked out even where the tree held uncommitted changes.
+     - low
+     - Paths are printed relative to the project, and a run on a changed tree names its commit "with
+       uncommitted changes". The crossings were run again with the power-down benches among them.
+     - tests/test_crossings.py (paths relative, no absolute path in the report, report rebuilt from its
+       own results)
+   * - R3
+     - The README said three sign-off configurations and listed four.
+     - low
+     - The README says four, with the table of all four.
+     - the README's section 8

@@ -134,51 +134,62 @@ writes doc/yield.md. The datasheet gives both in full.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
-`.ci/run` on a clean clone of commit 155d036, 2026-12-25, which ended SIGNOFF PASS on all four
-configurations. The last clean-clone run, of commit 13e6b5f (the last commit that changes code), printed
-the same figures to the digit in every configuration. Source "extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted
-from their layouts and the other cells as schematics; "extracted cell" means the drawn cell alone. The
-datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the same run.
+`.ci/run` on a clean clone of commit 9bef0e7, 2026-12-26, whose whole-amplifier configuration ended SIGNOFF
+OPEN: every row is met and the one item open is the wake-up's goal, listed in signoff/pending; the other
+three configurations ended SIGNOFF PASS. Source "extracted core" means the whole amplifier with A1, A2,
+A3 and trim_dac6 extracted from their layouts and the other cells as schematics; "extracted cell" means
+the drawn cell alone. The datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the
+same run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| supply_current | ≤ 12 uA | 9.73 uA | tt | extracted core |
-| offset_trimmed | ±200 uV | +84.9 uV | fast_hot, sample 10 | extracted core |
-| offset_untrimmed (printed) | none | +1771 uV | fast_hot, sample 8 | extracted core |
-| gain_error | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
-| bandwidth | ≥ 20 kHz | 29.7 kHz | slow_cold | extracted core |
-| cmrr | ≥ 66 dB | 70.9 dB | fast_hot, sample 9 | extracted core |
-| noise at 1 kHz | ≤ 200 nV/rtHz | 178.3 nV/rtHz | fast_hot, code ends | extracted core |
-| phase_margin_a1 | ≥ 55 deg | 69.5 deg | fast_hot | extracted core |
-| phase_margin_a2 | ≥ 55 deg | 75.5 deg | fast_hot | extracted core |
-| phase_margin_a3 | ≥ 55 deg | 61.6 deg | fast_hot | extracted core |
-| offset_drift (stretch) | ±300 uV | +362 uV, missed (5 of 30) | fast_hot, sample 8 | extracted core |
-| function_typical, function | ±1 % | 0.0148 % | fast_hot | extracted core, gain pins from kakia_ctrl |
-| model_agreement | ≤ 40 uV | 9.7 uV | tt, sample 10 | model against extracted core |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (4693 clocks checked) |  | RTL in Icarus |
-| logic_setup, logic_hold | ≥ 0 ns | 28.4 ns, 0.121 ns | slow and fast, 5 % derate | routed logic |
+| supply_current | ≤ 12 uA | 9.75 uA | tt | extracted core |
+| offset_trimmed | ±200 uV | -80.0 uV | fast_hot, sample 3 | extracted core |
+| offset_untrimmed (printed) | none | +805 uV | fast_hot, sample 3 | extracted core |
+| gain_error | ±0.5 % | +0.305 % | tt, sample 7 | extracted core |
+| bandwidth | ≥ 20 kHz | 29.0 kHz | slow_cold | extracted core |
+| cmrr | ≥ 66 dB | 73.9 dB | tt, sample 4 | extracted core |
+| noise at 1 kHz | ≤ 200 nV/rtHz | 178.5 nV/rtHz | fast_hot, code ends | extracted core |
+| phase_margin_a1 | ≥ 55 deg | 73.7 deg | fast_hot | extracted core |
+| phase_margin_a2 | ≥ 55 deg | 81.0 deg | fast_hot | extracted core |
+| phase_margin_a3 | ≥ 55 deg | 59.3 deg | fast_hot | extracted core |
+| offset_drift (stretch) | ±300 uV | -213.8 uV (met on these draws; 5 of 30 missed at commit 155d036) | fast_hot, sample 1 | extracted core |
+| function_typical, function | ±1 % | 0.0146 % | fast_hot | extracted core, gain pins from kakia_ctrl |
+| model_agreement | ≤ 40 uV | 4.0 uV | tt, sample 2 | model against extracted core |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  | RTL in Icarus |
+| logic_setup, logic_hold | ≥ 0 ns | 28.3 ns, 0.105 ns | slow and fast, 5 % derate | routed logic |
 | logic_route | 0 | 0 |  | routed logic |
-| gain_change_taps (own) | 0 ns | 0 ns (39 to 41 ns of overlap a change) | every corner | extracted core, kakia_ctrl |
+| gain_change_taps (own) | 0 ns | 0 ns | every corner | extracted core, kakia_ctrl |
 | a3_step (own) | 156 to 469 uV | 237.5 to 391.4 uV | slow_cold, fast_hot | extracted core blocks |
-| dac_dnl (own) | ≤ 0.3 step | 0.134 step | slow_cold, sample 7 | extracted core |
-| opamp_gain (own) | ≥ 100 dB | 102.8 dB | fast_hot | extracted core |
+| dac_dnl (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted core |
+| opamp_gain (own) | ≥ 100 dB | 102.9 dB | fast_hot | extracted core |
 | level_shifter (own) | 0 errors | 0 | every corner | schematic cell |
-| gain_error_cm_low, _high (own) | ±0.5 % | -0.254 % | fast_hot, sample 6 | extracted core |
+| gain_error_cm_low, _high (own) | ±0.5 % | +0.306 % | tt and slow_cold, sample 7 | extracted core |
 | rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot | extracted core |
-| ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0015 dB, 0, 0 | every corner | extracted core |
-| bandwidth_hot_wcs (own) | ≥ 20 kHz | 23.4 kHz | slow_hot | extracted core |
-| layout_lub, layout_wide_metal (own) | 0 | 0, 0 (worst tie distance 12.85 um) | both drawn cells | drawn GDS |
+| ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0014 dB, 0, 0 | every corner | extracted core |
+| pdseq_order, pdseq_overlap (own) | 0, 0 ns | 0, 0 ns | every corner | schematic cells |
+| pd_current (own) | ≤ 20 nA at tt | 0.348 nA | tt | extracted core |
+| pd_current_corners (printed) | none | 17.5 nA | fast_hot | extracted core |
+| pd_clamp_gates, pd_clamp_vsg (own) | ≤ 1 mV, ≤ 50 mV | 0.001 mV, 0.016 mV | fast_hot | extracted core |
+| pd_overlap, pd_states (own) | 0 ns, 0 | 0 ns, 0 | every corner | extracted core, kakia_ctrl |
+| wake (own) | ≤ 200 us, goal 100 us | 178.1 us, goal missed | slow_cold | extracted core |
+| bandwidth_hot_wcs (own) | ≥ 20 kHz | 22.9 kHz | slow_hot | extracted core |
+| layout_lub, layout_wide_metal (own) | 0 | 0, 0 | both drawn cells | drawn GDS |
 | opamp_gain_rest (own) | ≥ 100 dB | 110.0 dB | fast_hot | extracted cell |
-| dac_dnl_drawn (own) | ≤ 0.3 step | 0.134 step | slow_cold, sample 7 | extracted cell |
+| dac_dnl_drawn (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted cell |
 | DRC, LVS of opamp and trim_dac6 | 0 errors, match | 0, match |  | drawn GDS |
 
-All five planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, gain 10
-stuck low in the ac run, the op-amp's middle tie strip dropped, A3's DAC reference mirrored at twice its
-ratio, and a gain change that breaks before it makes), and the op-amp's swapped pair finger in its own
-configuration. Every figure not met and every part not yet built is listed in signoff/pending, which CI
-prints. The crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core, run before
-the trim DAC's reference mirror was lengthened): the worst bandwidth is 23.4 kHz (slow_hot), the worst
-noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3.0 V, 85 C, bcs).
+All six planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, gain 10 stuck
+low in the ac run, the op-amp's middle tie strip dropped, A3's DAC reference mirrored at twice its ratio,
+a gain change that breaks before it makes, and the sequencer connecting the inputs before the clamps have
+released), and the op-amp's swapped pair finger in its own configuration. Every figure not met and every
+part not yet built is listed in signoff/pending, which CI prints. The crossings of the ranges are in
+doc/crossings.md (outside CI, on the extracted core, run on commit 4f647e6, before the wake-up assist's
+last two ties and its larger share): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
+(slow_hot) and the worst phase margin A3's 60.6 degrees (ff, 3.0 V, 85 C, bcs); the trim set codes on both
+draws at every crossing, ss, 3.0 V, -40 C with bcs passives among them. Two things there are not met or
+not measured: the wake-up took 307 to 322 us at the three hot crossings, past its 200 us, and pm at
+fast_cold and wake at slow_bcs did not finish within the sign-off command's 30 minutes.
 `make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
 
 ## 7. Commands
@@ -198,13 +209,20 @@ noise 191 nV/rtHz (slow_hot) and the worst phase margin A3's 61.4 degrees (ff, 3
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 155d036 with an empty HOME, took 44 minutes on 8 cores, against an aim of 30 (the two before it,
-of commits 4d3fb7c and 157cb33, took 42 and 55). A second run, on commit 1a57a25, which changes only
-documents and the wording of a pending line, took 45 minutes, and the last, on commit 13e6b5f (model
-block runs tidied, no circuit changed), took 40 minutes; both gave the same figures to the digit. The whole-amplifier configuration's benches took 40 of
-them. The stability bench at slow_cold is the longest single run: on the extracted core every operating
-point needs some 3000 iterations of gmin stepping, and pm solves one before each of its AC analyses. The
-ORFS flow of the control logic takes about a minute, and the model bench about a minute a sample.
+commit 9bef0e7 with an empty HOME, took 63 minutes on 8 cores, against an aim of 30; the
+whole-amplifier configuration's rows took 46.5 of them and its planted faults 14.5. Before the
+power-down cells, the run of commit 13e6b5f took 40 minutes; with them, the run of commit 560089b did not
+finish within CI's 120 minutes. At slow_cold three of the ten mismatch draws then failed every DC method
+at every operating point of the whole macro, 600 to 880 s each, before the 4 ms power-up transient that
+stands in took some 340 s more: the wake-up assist left three nodes to leakage in the awake state
+(doc/failures.md, item 32). With those nodes tied, none of the 750 trim, gain-error and CMRR readings at
+the three corners falls back, and 82 reach their point by gmin stepping, about 16 s each. Of the 210
+drift readings three fall back (slow_cold sample 9, the last three of its trim at 27 C on ss transistors)
+and 81 go by gmin stepping, most of them the readings at 27 C on ss and ff transistors, where no other
+bench solves the macro; why Newton does not converge directly there was not found. The stability bench at slow_cold is the longest single run, some 21 minutes: the
+operating points of its AC analyses go by gmin stepping, and restarting each from nodeset.inc sent more
+of them there (tried and undone). The ORFS flow of the control logic takes about a minute, and the model
+bench about a minute a sample.
 
 ## 8. Sign-off
 

@@ -12,15 +12,15 @@ down: every input pair is then isolated from its drivers and both of its gates a
 that the pair devices sit at equal bias and age alike through years spent powered down.
 
 Features (worst over three corners and ten mismatch samples on the extracted core, section 5):
-- Supply current 9.7 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
-- Input offset after trim within +-85 uV, from up to 1.8 mV before.
-- Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.26 % at gain 10.
-- Bandwidth of at least 29.7 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
+- Supply current 9.75 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
+- Input offset after trim within +-81 uV, from up to 0.81 mV before.
+- Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.31 % at gain 10.
+- Bandwidth of at least 29.0 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
 - Input noise of 158 nV/rtHz at 1 kHz, gain 10 (typical), 178 nV/rtHz at most.
-- CMRR of at least 70.9 dB at gain 10 over a 0.8 to 1.8 V common mode.
-- A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 10 uV.
-- Power-down at PD_CURRENT nA with every pair device at Vsg = 0, entered and left by a self-timed
-  sequence, and a wake-up to 1 mV at OUT in WAKE_US us (section 8).
+- CMRR of at least 73.9 dB at gain 10 over a 0.8 to 1.8 V common mode.
+- A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 4 uV.
+- Power-down at 0.35 nA at tt (17.5 nA of leakage at fast_hot) with every pair device at Vsg = 0,
+  entered and left by a self-timed sequence, and a wake-up to 1 mV at OUT in 178 us at most (section 8).
 
 ## 2. Block diagram
 
@@ -120,33 +120,38 @@ their layouts and the other cells as schematics.
 <!-- written by doc/characteristics.py; do not edit by hand -->
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| Supply current | AVDD 3.3 V, 27 C, no signal | 9.735 | 9.735 | 9.735 | uA | <= 12 | extracted core |
-| Input offset, untrimmed | gain 10, mid codes | -1165 | -610.6 | 1771 | uV | printed only | extracted core |
-| Input offset, trimmed | gain 10, trimmed at the corner | -73.09 | -25.35 | 84.86 | uV | +-200 | extracted core |
-| Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -358.5 | -118 | 362.1 | uV | +-300 (stretch) | extracted core |
-| Gain error | gain 10, VREF +-1 V, trimmed codes | -0.254 | -0.009 | 0.148 | % | +-0.5 | extracted core |
-| Gain error | as above, common mode 0.8 V | -0.25 | -0.008 | 0.15 | % | +-0.5 | extracted core |
-| Gain error | as above, common mode 1.8 V | -0.254 | -0.009 | 0.149 | % | +-0.5 | extracted core |
-| Gain error, sampled output | gains 2, 4, 7, 10, worst | 0.00955 | 0.01235 | 0.01482 | % | +-1 | extracted core |
-| Bandwidth, -3 dB | gain 10, 10 pF + 2 pF | 29.68 | 31.11 | 32.08 | kHz | >= 20 | extracted core |
-| Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 23.4 |  | 24.03 | kHz | >= 20 | extracted core |
-| CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 70.94 | 77.65 | 109.8 | dB | >= 66 | extracted core |
-| Input noise density | 1 kHz, gain 10, .noise | 133.8 | 157.6 | 178.3 | nV/rtHz | <= 200 | extracted core |
-| Phase margin A1 | worst of four gains | 69.49 | 83.16 | 102.5 | deg | >= 55 | extracted core |
-| Phase margin A2 | worst of four gains | 75.46 | 92.24 | 113.8 | deg | >= 55 | extracted core |
-| Phase margin A3 | sampling capacitor on and off | 61.62 | 75.06 | 89.5 | deg | >= 55 | extracted core |
-| Op-amp open-loop gain | into A1's load, both swing ends | 102.8 | 114.1 | 119.8 | dB | >= 100 | extracted core |
-| A1 trim DAC DNL | 64 codes, every sample | 0.02622 | 0.05721 | 0.1339 | step | <= 0.3 | extracted core |
-| Model offset agreement | gain 10, equal corner, sample and codes | 0.111 | 1.889 | 9.747 | uV | <= 40 | model and extracted core |
+| Supply current | AVDD 3.3 V, 27 C, no signal | 9.75 | 9.75 | 9.75 | uA | <= 12 | extracted core |
+| Input offset, untrimmed | gain 10, mid codes | -778.1 | -361.4 | 805.5 | uV | printed only | extracted core |
+| Input offset, trimmed | gain 10, trimmed at the corner | -80.02 | 9.655 | 73.89 | uV | +-200 | extracted core |
+| Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -213.8 | 85.15 | 196.8 | uV | +-300 (stretch) | extracted core |
+| Gain error | gain 10, VREF +-1 V, trimmed codes | -0.162 | 0.03 | 0.305 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 0.8 V | -0.159 | 0.031 | 0.306 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 1.8 V | -0.162 | 0.03 | 0.306 | % | +-0.5 | extracted core |
+| Gain error, sampled output | gains 2, 4, 7, 10, worst | 0.009045 | 0.01256 | 0.01463 | % | +-1 | extracted core |
+| Bandwidth, -3 dB | gain 10, 10 pF + 2 pF | 29.04 | 30.37 | 31.32 | kHz | >= 20 | extracted core |
+| Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 22.88 |  | 23.48 | kHz | >= 20 | extracted core |
+| CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 73.94 | 81.99 | 130.4 | dB | >= 66 | extracted core |
+| Input noise density | 1 kHz, gain 10, .noise | 134 | 157.8 | 178.5 | nV/rtHz | <= 200 | extracted core |
+| Phase margin A1 | worst of four gains | 73.73 | 88.92 | 110.3 | deg | >= 55 | extracted core |
+| Phase margin A2 | worst of four gains | 80.99 | 98.8 | 118.7 | deg | >= 55 | extracted core |
+| Phase margin A3 | sampling capacitor on and off | 59.31 | 76.19 | 87.57 | deg | >= 55 | extracted core |
+| Op-amp open-loop gain | into A1's load, both swing ends | 102.9 | 114.1 | 119.8 | dB | >= 100 | extracted core |
+| A1 trim DAC DNL | 64 codes, every sample | 0.02483 | 0.06673 | 0.1866 | step | <= 0.3 | extracted core |
+| Model offset agreement | gain 10, equal corner, sample and codes | 0.16 | 2.522 | 3.975 | uV | <= 40 | model and extracted core |
 | A3 trim step at A3's input | nominal blocks | 237.5 | 301.6 | 391.4 | uV | >= 156.25, <= 468.75 | extracted core |
 | Time with no gain tap closed | three gain changes by kakia_ctrl | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
+| Supply current, powered down | AVDD, bias source on and off | 0.0913 | 0.348 | 17.51 | nA | printed only | extracted core |
+| Pair gate difference, powered down | bridge pins at AVSS, AVDD, split | 0 | 0 | 0.001 | mV | <= 1 | extracted core |
+| Pair device Vsg, powered down | the same four cases | 0 | 0 | 0.016 | mV | <= 50 | extracted core |
+| Switch and clamp overlap | PD, reset, DVDD lost in 1 us and 1 ms | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
+| Wake-up to 1 mV at OUT | gain 10, code ends, largest-offset sample | 96.88 | 133.9 | 178.1 | us | <= 200 | extracted core |
 | Control logic testbench failures | every gain pair, code edges | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
 | Outputs X or Z after reset | Icarus | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
-| Control logic setup slack | routed, slow and fast, 5 % derate | 28.38 | 28.38 | 28.38 | ns | >= 0 | routed logic |
-| Control logic hold slack | routed, slow and fast, 5 % derate | 0.1208 | 0.1208 | 0.1208 | ns | >= 0 | routed logic |
+| Control logic setup slack | routed, slow and fast, 5 % derate | 28.29 | 28.29 | 28.29 | ns | >= 0 | routed logic |
+| Control logic hold slack | routed, slow and fast, 5 % derate | 0.1048 | 0.1048 | 0.1048 | ns | >= 0 | routed logic |
 | Control logic violations | routing, DRC and antenna | 0 | 0 | 0 |  | <= 0 | routed logic |
 
-Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows); the run of commit 13e6b5f printed the same figures.
+Run: signoff run inside .ci/run on a clean clone of commit 9bef0e7, 2026-12-26 (extracted core; routed logic for the flow rows).
 <!-- characteristics: end -->
 
 ## 6. Typical curves
@@ -208,7 +213,10 @@ a fake part for the tests. Each reading is a DC value of OUT, so the test time i
 five conversions of the tester; the settling after a code change was not simulated.
 
 A large code drifts with temperature, because the DAC's current does not track gm1. The stretch row of
-the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is missed (section 12).
+the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is met in the run of section 5 (worst
+-213.8 uV, fast_hot sample 1), but an earlier run on other mismatch draws missed it on 5 of 30 samples
+(+362.1 uV, commit 155d036): the margin rests on the draws, not on the design, until the DAC reference
+tracks gm1 (section 12).
 
 ## 8. Power-down
 
@@ -236,11 +244,11 @@ The figures below come from the sign-off run named in section 5, on the extracte
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| AVDD current, powered down | bias source on and off | PDC_MIN | PDC_TYP | PDC_MAX | nA |
-| pair gate difference, powered down | bridge pins at AVSS, half supply, AVDD and split | | | GATE_MAX | mV |
-| pair device Vsg, powered down | the same four cases | | | VSG_MAX | mV |
-| switch and clamp overlap | PD cycle, reset with the clock stopped, DVDD lost in 1 us and 1 ms | | | OVL_MAX | ns |
-| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | WAKE_MIN | WAKE_TYP | WAKE_MAX | us |
+| AVDD current, powered down | bias source on and off | 0.091 | 0.348 | 17.5 | nA |
+| pair gate difference, powered down | bridge pins at AVSS, half supply, AVDD and split | | | 0.001 | mV |
+| pair device Vsg, powered down | the same four cases | | | 0.016 | mV |
+| switch and clamp overlap | PD cycle, reset with the clock stopped, DVDD lost in 1 us and 1 ms | | | 0 | ns |
+| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | 96.9 | 133.9 | 178.1 | us |
 
 The power-down current is held to 20 nA at tt (goal 6 nA) and printed at the other corners, where it is
 leakage; the wake-up is held to 200 us (goal 100 us). The gain and codes live in kakia_ctrl's DVDD
@@ -273,14 +281,16 @@ loops at gain 10, and the whole macro held powered down for iq_pd and rpd).
 | closed-loop gain, setting 10 | 9.99973 | 9.99978 | 9.99955 |  |
 | A1 step a code at A1's input | 151 | 118.8 | 192.5 | uV |
 | A3 step a code at A3's input | 301.6 | 237.5 | 391.4 | uV |
-| op-amp open-loop gain | 116.2 | 120.6 | 109.7 | dB |
+| op-amp open-loop gain | 116.2 | 120.6 | 109.8 | dB |
 | op-amp gain-bandwidth | 394.9 | 445.8 | 368.7 | kHz |
-| white input noise | 132.6 | 112.3 | 151.5 | nV/rtHz |
-| 1/f corner of the input noise | 360.5 | 374.6 | 333.6 | Hz |
+| white input noise | 133 | 112.6 | 151.8 | nV/rtHz |
+| 1/f corner of the input noise | 358.6 | 372.3 | 332.1 | Hz |
 | AVDD current beside IBIAS | 9.232 | 9.207 | 9.261 | uA |
-| output resistance | 2.649 | 2.026 | 21.29 | Ohm |
+| output resistance | 2.653 | 1.989 | 21.28 | Ohm |
+| AVDD current, powered down | 0.3293 | 0.0676 | 17.49 | nA |
+| OUT to VREF, powered down | 11.74 | 17.89 | 7.025 | MOhm |
 
-Run: signoff run inside .ci/run on a clean clone of commit 155d036, 2026-12-25 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
+Run: signoff run inside .ci/run on a clean clone of commit 9bef0e7, 2026-12-26 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
 <!-- model parameters: end -->
 
 The model_agreement row compares the model with the transistors at equal corner, sample and codes:
@@ -331,7 +341,10 @@ run of section 5 follows.
 <!-- written by doc/characteristics.py; do not edit by hand -->
 | item | reason |
 |---|---|
-| power_down | the later power-down mode with input clamping is not built |
-| stretch_offset_drift | stretch row offset_drift missed: +362.1 uV at fast_hot sample 8 (5 of 30 outside 300 uV, extracted core, CI run of 155d036); the DAC current does not track gm1 over temperature |
-| crossing_trim_slow_bcs | at the crossing ss, 3.0 V, -40 C with bcs passives, one of two mismatch draws stops the trim before any code is set: the first reading's operating point is reached only through ngspice's transient fallback, also when solved again from its voltages (doc/crossings.md, doc/failures.md item 17) |
+| trim_step_tracking | a DAC reference that tracks gm1 over temperature (design review DR27) is not built yet |
+| model_every_gain | bandwidth and noise at every gain, swing, slew and output impedance in the model, with rows against the transistors (design review DR28), are not built yet |
+| kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.1 us at slow_cold, 133.9 us at tt, 96.9 us at fast_hot (wake, extracted core), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
+| crossing_wake_hot | the wake-up took 307 to 322 us at the three hot crossings (ss and ff at 3.0 V and 85 C), past the row's 200 us (doc/crossings.md, commit 4f647e6, before the assist's 5 % larger share, which woke fast_hot in 96.9 us instead of 164.9); not rerun since |
+| crossing_pm_fast_cold | pm at ff, 3.6 V, -40 C with wcs passives did not finish within the sign-off command's 30 minutes: its AC analyses reach their operating points by gmin stepping (doc/crossings.md) |
+| crossing_wake_slow_bcs | wake at ss, 3.0 V, -40 C with bcs passives did not finish within the sign-off command's 30 minutes (doc/crossings.md) |
 <!-- pending: end -->
