@@ -185,10 +185,10 @@ a gain change that breaks before it makes, and the sequencer connecting the inpu
 released), and the op-amp's swapped pair finger in its own configuration. Every figure not met and every
 part not yet built is listed in signoff/pending, which CI prints. The crossings of the ranges are in
 doc/crossings.md (outside CI, on the extracted core, run on commit 4f647e6, before the wake-up assist's
-last two ties and its larger share): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
+last two ties and its larger share, with wake rerun at the hot crossings on commit 3a7ea1c): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
 (slow_hot) and the worst phase margin A3's 60.6 degrees (ff, 3.0 V, 85 C, bcs); the trim set codes on both
 draws at every crossing, ss, 3.0 V, -40 C with bcs passives among them. Two things there are not met or
-not measured: the wake-up took 307 to 322 us at the three hot crossings, past its 200 us, and pm at
+not measured: the wake-up takes 262 to 280 us at the three hot crossings, past its 200 us, and pm at
 fast_cold and wake at slow_bcs did not finish within the sign-off command's 30 minutes.
 `make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
 

@@ -180,16 +180,17 @@ Rows of the macro's configuration judged at these corners:
 
 ## 11. wake: wake-up at the code ends
 
-The wake bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+The wake bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6; slow_hot, fast_hot_low_wcs, fast_hot_low_bcs rerun from commit 3a7ea1c).
 
 | crossing | wake_us | wake_sample |
 |---|---|---|
-| slow_hot | 321.54 | 8 |
-| fast_hot_low_wcs | 307.09 | 8 |
-| fast_hot_low_bcs | 314.61 | 8 |
+| slow_hot | 280.25 | 8 |
+| fast_hot_low_wcs | 264.89 | 8 |
+| fast_hot_low_bcs | 262.38 | 8 |
 | fast_cold | 142.75 | 3 |
 | slow_bcs | not printed | not printed |
 
 Rows of the macro's configuration judged at these corners:
 
 - wake: not measured: 1 of 5 runs gave no value: at slow_bcs, the command of bench wake had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/wake/spec/wake/slow_bcs/command.log
+- wake: missed on the schematic: 280.25 us (at most 200) at slow_hot; 3 values from 262.38 to 280.25, 3 outside (2026-12-26, commit 3a7ea1c)

@@ -344,7 +344,7 @@ run of section 5 follows.
 | trim_step_tracking | a DAC reference that tracks gm1 over temperature (design review DR27) is not built yet |
 | model_every_gain | bandwidth and noise at every gain, swing, slew and output impedance in the model, with rows against the transistors (design review DR28), are not built yet |
 | kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.1 us at slow_cold, 133.9 us at tt, 96.9 us at fast_hot (wake, extracted core), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
-| crossing_wake_hot | the wake-up took 307 to 322 us at the three hot crossings (ss and ff at 3.0 V and 85 C), past the row's 200 us (doc/crossings.md, commit 4f647e6, before the assist's 5 % larger share, which woke fast_hot in 96.9 us instead of 164.9); not rerun since |
+| crossing_wake_hot | the wake-up takes 262 to 280 us at the three hot crossings (ss and ff at 3.0 V and 85 C, largest-offset sample 8), past the row's 200 us (doc/crossings.md, rerun on commit 3a7ea1c; 307 to 322 us before the assist's 5 % larger share): A1's gate line stops 3 mV above its level and the reference's own time constant, about 100 us there, sets the rest |
 | crossing_pm_fast_cold | pm at ff, 3.6 V, -40 C with wcs passives did not finish within the sign-off command's 30 minutes: its AC analyses reach their operating points by gmin stepping (doc/crossings.md) |
 | crossing_wake_slow_bcs | wake at ss, 3.0 V, -40 C with bcs passives did not finish within the sign-off command's 30 minutes (doc/crossings.md) |
 <!-- pending: end -->
