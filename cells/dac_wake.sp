@@ -44,7 +44,7 @@ XWBN   WAKEB WAKE  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 * level. It only ever pulls down, since the line starts from AVDD.
 XR     E     VBD   AVDD  AVDD  sg13_hv_pmos  w=20u   l=10u  m={replicas}
 * The replica's share, 7 nA, is a quarter of XMR's 28 nA, taken by XQP at
-* about a fifth of XMR's W/L. At a quarter (4u/72u) the share came out
+* about a fifth of XMR's W/L. At a quarter of it the share came out
 * 20 % high at tt and the assist held the line 6 mV low, which then took
 * the reference's own 60 us time constant to recover. At 2u/45u the
 * largest-offset draw at tt stopped 1.8 mV high and woke in 227 us; 2u/43u
@@ -76,7 +76,12 @@ XBL    F     Q     AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=8u
 * current (Q, F) or between two off devices (AD), each sat at a leakage
 * level, and at slow_cold Newton could not find the operating point of the
 * whole macro on some mismatch draws (each op then fell back to a power-up
-* transient). With Q alone held, two draws of ten still failed.
+* transient). With Q alone held, two draws of ten still failed; holding F
+* as well cured the one draw tried. XKA leaves no node of the cell to
+* leakage, but with it AD sits at AVSS in both states (XNE or XKA conducts),
+* so XNE no longer opens: the window now ends through XQE and XKF. XNE and
+* XKA could give way to a wire; that change moves every later device's
+* mismatch draw and was not made with this one.
 XKQ    Q     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
 XKF    F     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
 XKA    AD    WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u

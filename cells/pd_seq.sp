@@ -22,7 +22,7 @@ XQN    REQI   REQB   AVSS   AVSS   sg13_hv_nmos  w=0.5u  l=0.45u
 * gates below: driven directly, a detector node was kicked 1.4 V below AVSS
 * when REQ turned and let CON rise under a half-raised CLP.
 * The 37 fF on each detector node is a divider against the long device's
-* 14 fF of gate to drain: without it each 1 ns edge of the input kicked
+* gate to drain, some 14 fF by its area: without it each 1 ns edge of the input kicked
 * the node 1.4 V past its rail, and at slow_cold the transient stopped
 * there with a timestep too small.
 

@@ -306,3 +306,9 @@ were tried on the wake decks of the largest-offset draw, c1 63 and c3 31:
    tt, 178.1 us at slow_cold and 96.9 us at fast_hot (wake, three corners).
 The third is kept; the goal of 100 us stays open in signoff/pending. What is left is the last
 millivolts on the reference's own time constant, which a faster DAC reference would shorten.
+
+## 36. The DAC bench on the bias cell's old ports
+When the bias cell took its power-down ports (BON, BONB), benches/dac.sp and the ideal bias of its test
+case still placed it with four, and every run of the dac bench stopped on "too few parameters"; it showed
+first in the crossings (doc/crossings.md, dac at every crossing), before a CI run reached it. Fix: the
+bench holds the bias awake (BON at AVDD, BONB at AVSS) and the test case's ideal bias takes both ports.
