@@ -35,19 +35,19 @@ Rows of the macro's configuration judged at these corners:
 
 ## 3. dac: trim_dac6 code sweep
 
-The dac bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+The dac bench printed these figures at each crossing (run of 2026-12-26, commit 1e86788).
 
 | crossing | dnl_worst_lsb | step_na | span_na |
 |---|---|---|---|
-| slow_hot | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
-| fast_hot_low_wcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
-| fast_hot_low_bcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
-| fast_cold | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
-| slow_bcs | 10 of 10 runs failed: ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due |  |  |
+| slow_hot | 0.025158..0.11244(sigma 0.0281) | 0.83066..0.86281(sigma 0.0102) | 52.332..54.357(sigma 0.644) |
+| fast_hot_low_wcs | 0.025362..0.11352(sigma 0.0284) | 0.82725..0.86034(sigma 0.0105) | 52.117..54.201(sigma 0.663) |
+| fast_hot_low_bcs | 0.025363..0.11352(sigma 0.0284) | 0.82726..0.86035(sigma 0.0105) | 52.117..54.202(sigma 0.663) |
+| fast_cold | 0.041322..0.18973(sigma 0.0478) | 0.7701..0.81656(sigma 0.0143) | 48.516..51.443(sigma 0.902) |
+| slow_bcs | 0.040628..0.18661(sigma 0.047) | 0.76751..0.81193(sigma 0.0137) | 48.353..51.152(sigma 0.865) |
 
 Rows of the macro's configuration judged at these corners:
 
-- dac_dnl: not measured: 50 of 50 runs gave no value: at slow_hot sample 1, ngspice: Too few parameters for subcircuit type "bias" (instance: xxb), Simulation interrupted due to error! and 1 more; see build/crossings/dac/spec/dac/slow_hot_sample_1/run.log
+- dac_dnl: met on the schematic: 0.189727 step (at most 0.3) at fast_cold sample 6; 50 values from 0.025158 to 0.18973
 
 ## 4. ls: level shifters
 

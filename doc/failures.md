@@ -312,3 +312,4 @@ When the bias cell took its power-down ports (BON, BONB), benches/dac.sp and the
 case still placed it with four, and every run of the dac bench stopped on "too few parameters"; it showed
 first in the crossings (doc/crossings.md, dac at every crossing), before a CI run reached it. Fix: the
 bench holds the bias awake (BON at AVDD, BONB at AVSS) and the test case's ideal bias takes both ports.
+Rerun at the crossings, the worst DNL is 0.190 step (fast_cold, sample 6).
