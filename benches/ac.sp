@@ -75,6 +75,14 @@ XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   0     SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 RCK    AVDD  CK    100
 
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+* The ac solves its operating point itself; keepopinfo keeps it as the plot
+* before the ac's, from which the conditions are read, so that the point is
+* not solved twice.
+.option keepopinfo
+
 .control
 set num_threads=1
 
@@ -87,12 +95,14 @@ set core = "xdut.xcore"
 set gain = 10
 set c1 = 32
 set c3 = 16
-op
+ac dec 40 10 1meg
+set response_plot = $curplot
+setplot previous
 let latch_wrong = 0
 .include conditions.inc
 echo "latch_wrong = $&latch_wrong"
+setplot $response_plot
 
-ac dec 40 10 1meg
 let response = vdb(out) - vdb(inp, inn)
 meas ac gain_db find response at=10
 let gain_miss_db = abs(gain_db - 20*log10($gain))

@@ -82,8 +82,11 @@ ACTRL  [dclk  drstn dload dpdin dgn1  dgn0  dc15  dc14  dc13  dc12  dc11  dc10
 .model kakia_ctrl d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/logic/kakia_ctrl_cosim.vvp"]
 
 * ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, which
-* made this run 40% longer for the same figures, so keep it at 7.
-.option xtrtol=7
+* made this run 30 to 40% longer for the same figures. At 7, the run at
+* fast_hot stopped with a timestep too small where IBIAS's switches change
+* over at the reset's power-down entry, as pd_overlap did; 3 passes it for
+* some 5% more time than 7.
+.option xtrtol=3
 
 * DVDD-level pins through 1 kOhm, 10 ns edges. Digital nets take names of
 * their own (q...): XSPICE shares one name space with the analog nodes, and a

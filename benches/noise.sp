@@ -72,6 +72,15 @@ XSN    OUT   CK    SMP   0     sg13_hv_nmos  w=2u  l=0.5u
 XSP    OUT   0     SMP   AVDD  sg13_hv_pmos  w=4u  l=0.4u
 RCK    AVDD  CK    100
 
+*------------------------------------------------------------------------------
+* Analyses
+*------------------------------------------------------------------------------
+* The ac and the noise analysis each solve the operating point; keepopinfo
+* keeps the ac's as the plot before it, from which the conditions are read,
+* so that no separate op is solved. A .option line: one in the control
+* section is lost at each reset.
+.option keepopinfo
+
 .control
 set num_threads=1
 
@@ -96,13 +105,15 @@ foreach c1 32 63 0
   alterparam code3=$c3
   reset
 
-  * conditions
-  op
+  * conditions, from the ac's operating point
+  ac lin 1 10 10
+  set response_plot = $curplot
+  setplot previous
   let latch_wrong = 0
   .include conditions.inc
   let total = $latch_total + latch_wrong
   set latch_total = "$&total"
-  ac lin 1 10 10
+  setplot $response_plot
   let miss = abs(vdb(out) - vdb(inp, inn) - 20*log10($gain))
   if miss gt $miss_worst
     set miss_worst = "$&miss"

@@ -36,8 +36,27 @@ XREST  avdd  olcell  vin={vcm}      va2={vcm}      vr2={vcm}
 XSRC   avdd  olcell  vin={vcm+0.5}  va2={vcm-0.5}  vr2={vcm-0.25}
 XSNK   avdd  olcell  vin={vcm-0.5}  va2={vcm+0.5}  vr2={vcm+0.25}
 
+*------------------------------------------------------------------------------
+* Starting point
+*------------------------------------------------------------------------------
+* Tails, both load nodes and the bias at the levels of levels.inc, each
+* output and inverting input at its input's level; from zero, and with the
+* load nodes' first half alone, the operating point took gmin stepping. The
+* control section sets the temperature from the header.
+.param temperature = 27
+.include levels.inc
+.nodeset v(xrest.xa.tail)={vcm + vsg_pair}        v(xrest.out)={vcm}
+.nodeset v(xsrc.xa.tail)={vcm + 0.5 + vsg_pair}   v(xsrc.out)={vcm + 0.5}
+.nodeset v(xsnk.xa.tail)={vcm - 0.5 + vsg_pair}   v(xsnk.out)={vcm - 0.5}
+.nodeset v(xrest.tra)={vload_a}  v(xsrc.tra)={vload_a}  v(xsnk.tra)={vload_a}
+.nodeset v(xrest.trb)={vload_b}  v(xsrc.trb)={vload_b}  v(xsnk.trb)={vload_b}
+.nodeset v(xrest.inn)={vcm}  v(xsrc.inn)={vcm + 0.5}  v(xsnk.inn)={vcm - 0.5}
+.nodeset v(xrest.vbp)={vdd - vsg_bias}  v(xsrc.vbp)={vdd - vsg_bias}  v(xsnk.vbp)={vdd - vsg_bias}
+
 .control
 set num_threads=1
+alterparam temperature=$temp
+reset
 save xrest.out xrest.inn xrest.inp xsrc.out xsrc.inn xsrc.inp xsnk.out xsnk.inn xsnk.inp
 ac dec 10 0.01 100meg
 let arest = db(v(xrest.out)/(v(xrest.inp)-v(xrest.inn)))

@@ -52,11 +52,13 @@ XT31   T3_1  dpin  end=0
 XT30   T3_0  dpin  end=0
 XPD    PD    dpin  end=1
 
-* starting point (nodeset.inc) at the operating point, awake, at the
-* header's temperature, which the control section sets
+* starting point (nodeset.inc) at the pins of the operating point, awake,
+* codes still low, at the header's temperature, which the control section
+* sets. Started at mid codes, the latches began at the other level and the
+* point went to gmin stepping.
 .param gain        = 10
-.param code1       = 32
-.param code3       = 16
+.param code1       = 0
+.param code3       = 0
 .param common      = {vdd/2}
 .param reference   = {vdd/2}
 .param swing       = 0
@@ -84,6 +86,7 @@ save i(vavdd) v(avdd) v(inp) v(inn)
 +    v(xdut.xcore.xa1.gp) v(xdut.xcore.xa1.gn) v(xdut.xcore.xa1.tail) v(xdut.xcore.xa1.sa) v(xdut.xcore.xa1.sb)
 +    v(xdut.xcore.xa2.gp) v(xdut.xcore.xa2.gn) v(xdut.xcore.xa2.tail) v(xdut.xcore.xa2.sa) v(xdut.xcore.xa2.sb)
 +    v(xdut.xcore.xa3.gp) v(xdut.xcore.xa3.gn) v(xdut.xcore.xa3.tail) v(xdut.xcore.xa3.sa) v(xdut.xcore.xa3.sb)
++    v(xdut.xcore.fb1) v(xdut.xcore.fb2)
 tran 0.5u 800u 0 1u
 
 * AVDD current, bias source on and off
@@ -139,5 +142,25 @@ let pd_gate_diff_mv = gate_worst*1e3
 let pd_vsg_mv = vsg_worst*1e3
 echo "pd_gate_diff_mv = $&pd_gate_diff_mv"
 echo "pd_vsg_mv = $&pd_vsg_mv"
+
+* Each feedback node against the pin it is tied to in power-down, in the
+* same four cases: FB1 on INN, FB2 on INP
+let fb_worst = 0
+foreach at 499u 599u 699u 799u
+  let fb1_off = v(xdut.xcore.fb1) - v(inn)
+  let fb2_off = v(xdut.xcore.fb2) - v(inp)
+  meas tran fb1a find fb1_off at=$at > /dev/null
+  meas tran fb2a find fb2_off at=$at > /dev/null
+  echo "# FB at $at: FB1 - INN $&fb1a V, FB2 - INP $&fb2a V"
+  if abs(fb1a) gt fb_worst
+    let fb_worst = abs(fb1a)
+  end
+  if abs(fb2a) gt fb_worst
+    let fb_worst = abs(fb2a)
+  end
+  unlet fb1a fb2a
+end
+let pd_fb_mv = fb_worst*1e3
+echo "pd_fb_mv = $&pd_fb_mv"
 .endc
 .end

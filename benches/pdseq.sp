@@ -99,6 +99,25 @@ XBIAS  AVDDL   0       IBIAS   VBP     BON     BONB    bias
 CVBP   VBP     0       2p
 
 *------------------------------------------------------------------------------
+* Starting point
+*------------------------------------------------------------------------------
+* Awake at time 0 (PD low, DVDD up): the shifter's latch, every drive and
+* the sequencer's gates and rail detectors at the levels that state sets,
+* as in nodeset.inc. From zero the operating point took gmin stepping.
+.nodeset v(req)=0            v(reqb)={vdd}
+.nodeset v(xls.lat)=0        v(xls.latb)={vdd}        v(xls.inb)={dvdd}       v(xls.mid)=0
+.nodeset v(bon)={vdd}        v(bonb)=0                v(con)={vdd}            v(conb)=0
+.nodeset v(clp)=0            v(clpb)={vdd}
+.nodeset v(xseq.reqb)={vdd}  v(xseq.reqi)=0
+.nodeset v(xseq.conhs)=0     v(xseq.conht)={vdd}      v(xseq.connh)=0
+.nodeset v(xseq.conls)=0     v(xseq.conlt)={vdd}      v(xseq.conl)=0
+.nodeset v(xseq.clpbhs)=0    v(xseq.clpbht)={vdd}     v(xseq.clpbnh)=0
+.nodeset v(xseq.bonls)=0     v(xseq.bonlt)={vdd}      v(xseq.bonl)=0
+.nodeset v(xseq.bn1)={vdd}   v(xseq.bn2)={vdd}        v(xseq.bonx)={vdd}
+.nodeset v(xseq.cn1)={vdd}   v(xseq.cp1)={vdd}        v(xseq.conx)={vdd}
+.nodeset v(xseq.ln1)={vdd}   v(xseq.ln2)={vdd}        v(xseq.clpx)={vdd}
+
+*------------------------------------------------------------------------------
 * Transient
 *------------------------------------------------------------------------------
 * The default charge tolerance let one 19 ns step take a whole sequence on

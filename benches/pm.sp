@@ -48,8 +48,9 @@ IZ3    0     OUT   dc 0 ac 0
 *------------------------------------------------------------------------------
 * Load and sampler
 *------------------------------------------------------------------------------
-* The sampling capacitor is emptied while its switch is open, as between
-* conversions; left floating it leaves the operating point undefined.
+* The sampler is connected, its switch closed: with it open A3's margin lay
+* 5.8 degrees or more higher (see the settings below). XRS empties the
+* capacitor while the switch is open, as between conversions.
 * The load is the customer's, outside the macro, so it stays exactly 10 pF
 * and 2 pF at every corner instead of following the kit's cap_cmim corner.
 CL     OUT   0     10p
@@ -98,6 +99,16 @@ RG10   DG10  G10   1k
 RTH    DTH   TH    1k
 RTL    0     TL    1k
 
+*------------------------------------------------------------------------------
+* Analyses
+*------------------------------------------------------------------------------
+* Each ac solves its own operating point from the starting point, as ngspice
+* starts every analysis afresh. keepopinfo keeps each one as a plot of its
+* own, and the conditions are read from the first of each setting, so that
+* no separate op is solved. A .option line: one in the control section is
+* lost at each reset.
+.option keepopinfo
+
 .control
 set num_threads=1
 
@@ -117,69 +128,90 @@ set c3 = 16
 set latch_total = 0
 set miss_worst = 0
 
-* Settings: the bridge at half supply (0 below) at every gain, level and
-* sampler state, for all three loops; then, for A3 alone, at the ends of the
-* bridge's range with VREF at half supply, where A3 drives the difference of
-* the bridge and VREF through R3. At those ends only VREF + 1 V with the
-* sampler connected is run: over the three levels and both sampler states,
-* at tt, slow_cold and fast_hot, it was the lowest at each end, and every
-* other setting lay at least 1.9 degrees above it (57.2 degrees at 0.8 V,
-* fast_hot).
-set every_gain = ( 2 4 7 10 )
-set every_level = ( 0 1 -1 )
-set every_sampler = ( 1 0 )
+* Settings. With the bridge at half supply (0 below) the loops are opened
+* at each gain and at VREF and VREF +- 1 V; then A3 alone at the ends of the bridge's range
+* with VREF at half supply, where A3 drives the difference of the bridge
+* and VREF through R3, at VREF + 1 V with the sampler connected, the lowest
+* of the three levels and both sampler states at each end (57.2 degrees at
+* 0.8 V, fast_hot, before the input switches).
+*
+* Settings are left out only where the full run of every setting at tt,
+* slow_cold and fast_hot (signoff run of 2026-12-26, before this pruning)
+* put them at least 2 degrees above the same amplifier's worst at every
+* corner:
+*   A1 and A2 in differential mode at gains 2, 4 and 7: 10.2 degrees or more
+*     above (A2's differential worst is at gain 10, which stays);
+*   level 0 in common mode at gains 4, 7 and 10: 2.4 or more (A2 at gain 2
+*     lies 1.7 above, so gain 2 keeps it), and gains 4 and 7 at level 0
+*     altogether;
+*   A3 with the sampler open: 5.8 or more; with it connected at levels 0
+*     and -1: 3.1 or more.
+* This halves the ac analyses, from 64 to 30; each solves its operating
+* point afresh, which costs about 3 s of the run's 4 minutes.
 foreach bridge 0 0.8 1.8
   if $bridge = 0
-    set gains = ( $every_gain )
-    set levels = ( $every_level )
-    set samplers = ( $every_sampler )
+    set gains = ( 2 4 7 10 )
     set place = "half"
     alterparam common={vdd/2}
   else
     set gains = ( 10 )
-    set levels = ( 1 )
-    set samplers = ( 1 )
     set place = "$bridge"
     alterparam common=$bridge
   end
   foreach g $gains
     set gain = $g
+    set levels = ( 1 -1 )
+    if $bridge = 0
+      if $g = 2
+        set levels = ( 0 1 -1 )
+      end
+      if $g = 10
+        set levels = ( 0 1 -1 )
+      end
+    else
+      set levels = ( 1 )
+    end
     foreach l $levels
       alterparam gain=$g
       alterparam swing=$l
       reset
+      set fresh = 1
 
-      op
-      let supply = v(avdd)
-      set avdd_level = "$&supply"
-      let latch_wrong = 0
-      .include conditions.inc
-      let total = $latch_total + latch_wrong
-      set latch_total = "$&total"
-      let output = v(out) - v(vref)
-      let input = v(inp) - v(inn)
-      if $l eq 1
-        set output_high = "$&output"
-        set input_high = "$&input"
-      end
-      if $l eq -1
-        let closed = ($output_high - output)/($input_high - input)
-        let miss = abs(20*log10(abs(closed)/$g))
-        echo "# bridge $place gain $g: closed-loop DC gain $&closed"
-        if miss gt $miss_worst
-          set miss_worst = "$&miss"
+      * which loops this setting opens: A1 and A2 in common mode (cm) and
+      * in differential mode (dm), A3 with the sampler connected (open3)
+      set cm = 0
+      set dm = 0
+      set open3 = 0
+      if $bridge = 0
+        set cm = 1
+        if $g = 10
+          set dm = 1
+          if $l = 0
+            set cm = 0
+          end
+          if $l = 1
+            set open3 = 1
+          end
         end
+      else
+        set open3 = 1
       end
 
       * A1 and A2 opened together: common mode (1), differential mode (-1)
-      if $bridge = 0
-        foreach sign 1 -1
+      foreach sign 1 -1
+        set run = $cm
+        if $sign = -1
+          set run = $dm
+        end
+        if $run = 1
           alter @vz1[acmag] = 1
           alter @vz2[acmag] = $sign
           ac dec 20 100 10meg
+          set voltage = $curplot
+          .include pm_point.inc
+          setplot $voltage
           let tv1 = -v(o1)/v(a1out)
           let tv2 = -v(o2)/v(a2out)
-          set voltage = $curplot
           alter @vz1[acmag] = 0
           alter @vz2[acmag] = 0
           alter @iz1[acmag] = 1
@@ -216,38 +248,34 @@ foreach bridge 0 0.8 1.8
         end
       end
 
-      * A3 alone, sampler connected (1) and open (0)
-      * A3's loop does not pass through the gain taps: at tt and fast_hot its
-      * margin moved less than 0.2 degree over the four gains and was lowest at
-      * gain 10, so it is opened at gain 10 only.
-      if $g eq 10
-        foreach sample $samplers
-          if $sample = 0
-            alter @vck[dc] = 0
-            alter @vckb[dc] = $avdd_level
-          end
-          alter @vz3[acmag] = 1
-          ac dec 20 100 10meg
-          let tv3 = -v(o3)/v(out)
-          set voltage = $curplot
-          alter @vz3[acmag] = 0
-          alter @iz3[acmag] = 1
-          ac dec 20 100 10meg
-          let ti3 = -vz3#branch/(vz3#branch + 1)
-          let t3 = ({$voltage}.tv3*ti3 - 1)/({$voltage}.tv3 + ti3 + 2)
-          alter @iz3[acmag] = 0
-          let tmag = mag(t3)
-          let tph = cph(t3)*180/pi
-          meas ac fc when tmag=1 fall=1
-          meas ac phase find tph at=fc
-          let margin = 180 + phase
-          let fk = fc/1000
-          echo "# A3 sampler $sample bridge $place level $l: $&margin deg at $&fk kHz"
-          if margin lt $a3
-            set a3 = "$&margin"
-          end
-          unlet fc phase margin
+      * A3 alone, sampler connected. A3's loop does not pass through the
+      * gain taps: at tt and fast_hot its margin moved less than 0.2 degree
+      * over the four gains and was lowest at gain 10, so it is opened at
+      * gain 10 only.
+      if $open3 = 1
+        alter @vz3[acmag] = 1
+        ac dec 20 100 10meg
+        set voltage = $curplot
+        .include pm_point.inc
+        setplot $voltage
+        let tv3 = -v(o3)/v(out)
+        alter @vz3[acmag] = 0
+        alter @iz3[acmag] = 1
+        ac dec 20 100 10meg
+        let ti3 = -vz3#branch/(vz3#branch + 1)
+        let t3 = ({$voltage}.tv3*ti3 - 1)/({$voltage}.tv3 + ti3 + 2)
+        alter @iz3[acmag] = 0
+        let tmag = mag(t3)
+        let tph = cph(t3)*180/pi
+        meas ac fc when tmag=1 fall=1
+        meas ac phase find tph at=fc
+        let margin = 180 + phase
+        let fk = fc/1000
+        echo "# A3 sampler 1 bridge $place level $l: $&margin deg at $&fk kHz"
+        if margin lt $a3
+          set a3 = "$&margin"
         end
+        unlet fc phase margin
       end
 
       * Otherwise a run keeps every AC plot of the whole macro (4.5 GB for 96).

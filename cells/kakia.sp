@@ -94,6 +94,21 @@ XLT3_1 DVDD  AVDD  AVSS  T3_1  T3H1  T3L1  ls_up
 XLT3_0 DVDD  AVDD  AVSS  T3_0  T3H0  T3L0  ls_up
 
 *------------------------------------------------------------------------------
+* Feedback-node ties
+*------------------------------------------------------------------------------
+* With every tap and both input switches open, FB1 and FB2 floated in
+* power-down (1.44 to 1.90 V on leakage), and FB held at a rail through the
+* power-down was still 0.24 to 0.29 V from its level when the bias
+* returned. While the clamps are on, each FB is tied to its op-amp's other
+* input pin, whose level it holds awake; awake the ties are off with only
+* the op-amp's offset across them. Last in the netlist, so that every
+* device above keeps its mismatch draw.
+XFN1   FB1   CLP   INN   AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
+XFP1   FB1   CLPB  INN   AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
+XFN2   FB2   CLP   INP   AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
+XFP2   FB2   CLPB  INP   AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
+
+*------------------------------------------------------------------------------
 * Estimated wire loads
 *------------------------------------------------------------------------------
 * Metal2 at about 0.15 fF/um with fringe, lengths from a floorplan with the

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model.instrument import ModelInstrument
-from model.params import A1_BITS, A1_MID, A3_BITS, A3_MID, BlockError, dac_shift, measure, step
+from model.params import A1_BITS, A1_MID, A3_BITS, A3_MID, STEPPED, BlockError, dac_shift, measure, step
+from trim import oplog
 from trim import procedure
 from trim.bench import notes, report
 from trim.instrument import NgspiceInstrument
@@ -116,7 +117,8 @@ def agreement(header, netlist, folder, vdd):
     comments += [f"model at gain {GAIN}: {mid * 1e3:+.4f} mV at mid codes, {trimmed * 1e3:+.4f} mV at the codes set",
                  f"model - transistors at the input {split.error * 1e6:+.2f} uV: mid codes {split.mid * 1e6:+.2f}, "
                  f"A1 step {split.a1 * 1e6:+.2f}, rest (A3 step, DNL) {split.rest * 1e6:+.2f}"]
-    return [("offset_error_uv", abs(split.error) * 1e6)], comments
+    figures = [("offset_error_uv", abs(split.error) * 1e6)]
+    return figures, comments, oplog.merge(STEPPED, instrument.stepped)
 
 
 #------------------------------------------------------------------------------
@@ -130,12 +132,12 @@ def main():
         return 2
     print("# " + "  ".join(f"{name.lower()} {os.environ.get('SIGNOFF_' + name, '-')}" for name in CONDITIONS))
     try:
-        figures, comments = agreement(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+        figures, comments, stepped = agreement(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                               os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     except (BenchError, BlockError, TrimError, InstrumentError) as error:
         print(f"model bench stopped: {error}", file=sys.stderr)
         return 1
-    report(comments, figures)
+    report(comments, figures, stepped)
     return 0
 
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from trim.instrument import NgspiceInstrument
+from trim import oplog
 from trim.oplog import fallbacks
 from trim.procedure import InstrumentError
 
@@ -15,6 +16,7 @@ BLOCKS      = Path(__file__).resolve().parent / "blocks"
 TOP         = Path(__file__).resolve().parent.parent / "cells" / "kakia.sp"
 RIG         = Path(__file__).resolve().parent.parent / "benches" / "rig.sp"
 START       = Path(__file__).resolve().parent.parent / "benches" / "nodeset.inc"
+LEVELS      = Path(__file__).resolve().parent.parent / "benches" / "levels.inc"
 DECKS       = ("ratios", "openloop", "loop")
 A1_BITS     = 6
 A3_BITS     = 5
@@ -38,6 +40,11 @@ class BlockError(Exception):
     """A block run failed or printed what it should not."""
 
 
+# counts of the block runs' operating points that Newton alone did not
+# reach, over every run of this process (trim.oplog)
+STEPPED = {}
+
+
 #------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
@@ -48,12 +55,15 @@ def run_deck(name, header, netlist, folder, whole=False):
     lines = (BLOCKS / f"{name}.sp").read_text().splitlines(keepends=True)
     includes = [Path(header).resolve(), Path(netlist).resolve()] + ([TOP, RIG, START] if whole else [])
     deck = lines[0] + "".join(f'.include "{path}"\n' for path in includes) + "".join(lines[1:])
+    # a block deck's own include of the benches' levels, by its full path
+    deck = re.sub(r"(?m)^\.include\s+levels\.inc\s*$", f'.include "{LEVELS}"', deck)
     folder = Path(folder) / name
     runner = NgspiceInstrument(header, netlist, folder)
     try:
         text, code = runner.run(folder, deck)
     except InstrumentError as error:
         raise BlockError(f"block run {name}: {error}") from None
+    STEPPED.update(oplog.add(STEPPED, text))
     try:
         return figures(text, code)
     except BlockError as error:
@@ -227,6 +237,7 @@ def main():
         return 1
     for name, value in report(model, offsets, found):
         print(f"{name} = {value:.6g}")
+    print("\n".join(oplog.lines(STEPPED)))
     return 0
 
 

@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from trim import oplog
 from trim.instrument import NgspiceInstrument, read_figure
 from trim.procedure import C1_MID, C3_MID, TRIM_GAIN, InstrumentError
 
@@ -43,8 +44,10 @@ def sample_header(text, seed):
     return _SEED.sub(lambda match: f"{match[1]}{seed}", text)
 
 
-def largest_offset(header, netlist, folder):
-    """(seed, reading) of the draw whose gain-10 reading at mid codes lies furthest from VREF."""
+def largest_offset(header, netlist, folder, stepped=None):
+    """(seed, reading) of the draw whose gain-10 reading at mid codes lies
+    furthest from VREF; stepped, a dict, takes the readings' counts of
+    operating points that Newton alone did not reach."""
     text = Path(header).read_text()
     found = []
     for seed in range(1, SAMPLES + 1):
@@ -52,7 +55,11 @@ def largest_offset(header, netlist, folder):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(sample_header(text, seed))
         instrument = NgspiceInstrument(path, netlist, Path(folder) / f"sample{seed:02d}")
-        found.append((seed, instrument.reading(TRIM_GAIN, C1_MID, C3_MID)))
+        try:
+            found.append((seed, instrument.reading(TRIM_GAIN, C1_MID, C3_MID)))
+        finally:
+            if stepped is not None:
+                stepped.update(oplog.merge(stepped, instrument.stepped))
     return max(found, key=lambda each: abs(each[1]))
 
 
@@ -131,8 +138,9 @@ def main():
         return 2
     header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
     print("# " + "  ".join(f"{name.lower()} {os.environ.get('SIGNOFF_' + name, '-')}" for name in CONDITIONS))
+    stepped = {}
     try:
-        seed, reading = largest_offset(header, netlist, folder / "offsets")
+        seed, reading = largest_offset(header, netlist, folder / "offsets", stepped)
         print(f"# largest offset: sample {seed}, {reading / TRIM_GAIN * 1e6:+.1f} uV at the input at mid codes")
         instrument = NgspiceInstrument(folder / "offsets" / f"sample{seed:02d}.header.spice", netlist, folder)
         worst = 0.0
@@ -141,11 +149,13 @@ def main():
             print(f"# c1 {c1} c3 {c3}: OUT within {BAND * 1e3:g} mV of {final * 1e3:+.2f} mV after {time:.1f} us "
                   f"(steps of up to {step:g} us)")
             worst = max(worst, time)
+        stepped = oplog.merge(stepped, instrument.stepped)
     except (WakeError, InstrumentError) as error:
         print(f"wake bench stopped: {error}", file=sys.stderr)
         return 1
     print(f"wake_sample = {seed}")
     print(f"wake_us = {worst:.2f}")
+    print("\n".join(oplog.lines(stepped)))
     return 0
 
 

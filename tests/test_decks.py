@@ -65,7 +65,7 @@ def simulate(folder, bench, fixtures, params):
         (folder / built.name).symlink_to(built)
         text = text.replace(f"$ROOT/{path}", f"./{built.name}")
     (folder / "deck.sp").write_text(text)
-    for name in ("rig.sp", "conditions.inc"):
+    for name in ("rig.sp", "conditions.inc", "pm_point.inc"):
         shutil.copy(ROOT / "benches" / name, folder)
     shutil.copy(KIT / ".spiceinit", folder)
 
@@ -317,9 +317,9 @@ def test_pm_swapped_amplifiers(tmp_path):
 
 
 def test_pm_one_latch_wrong(tmp_path):
-    # T1H0 is low at mid code and inverted: wrong at all 14 operating points
+    # T1H0 is low at mid code and inverted: wrong at all 12 operating points
     text, code = simulate(tmp_path, "pm", LOOPS, loop_params() | {"ideal_flip": 10})
-    assert read_figure(text, "latch_wrong") == 14
+    assert read_figure(text, "latch_wrong") == 12
 
 
 # An amplifier whose loop gain stays above 1 over the whole sweep

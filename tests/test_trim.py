@@ -400,8 +400,8 @@ def test_deck_starts_from_the_rough_point(tmp_path):
     deck = NgspiceInstrument("h", "n", tmp_path, temperature=85).deck(10, 37, 5, 0.8, 0.1)
     assert ".param gain=10 code1=37 code3=5 common=0.8 reference={vdd/2} swing=1 temperature=85\n" in deck
     assert deck.index(".param gain=") < deck.index('benches/nodeset.inc"') < deck.index(".control")
-    assert "VSOLVE solve 0 0\n" in deck and "option reltol=1e-6 vntol=1e-9\ndc vsolve 0 1 1\n" in deck
-    assert "let moved_v = v(OUT)[1] - v(OUT)[0]\n" in deck
+    assert "VSOLVE solve 0 0\n" in deck and "option reltol=1e-6 vntol=1e-9\ndc vsolve 0 2 1\n" in deck
+    assert "let moved_v = v(OUT)[2] - v(OUT)[1]\n" in deck
     assert "let r_v = v(OUT)[last] - v(VREF)[last]\n" in deck
 
 
@@ -416,7 +416,7 @@ def test_deck_temperature_of_the_start_from_header(tmp_path):
 def test_cold_deck_has_no_start(tmp_path):
     deck = NgspiceInstrument("h", "n", tmp_path).deck(10, 32, 16, start=False)
     assert "nodeset" not in deck and ".param gain" not in deck
-    assert "dc vsolve 0 1 1\n" in deck
+    assert "dc vsolve 0 2 1\n" in deck
 
 
 def test_power_up_deck_ramps_the_supply_with_pins_held(tmp_path):

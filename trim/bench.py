@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from trim import procedure
+from trim import oplog, procedure
 from trim.instrument import NgspiceInstrument
 from trim.procedure import InstrumentError, TrimError
 
@@ -125,16 +125,20 @@ def main(argv=None):
     except TrimError as error:
         print(f"trim bench {arguments.bench} stopped, no code set: {error}", file=sys.stderr)
         return 1
-    report(comments, figures)
+    report(comments, figures, getattr(instrument, "stepped", None))
     return 0
 
 
-def report(comments, figures):
-    """A command bench's comment lines, then its figures as 'name = number'."""
+def report(comments, figures, stepped=None):
+    """A command bench's comment lines, then its figures as 'name = number',
+    and with stepped the counts of its operating points that Newton alone did
+    not reach (trim.oplog)."""
     for line in comments:
         print(f"# {line}")
     for name, value in figures:
         print(f"{name} = {value:.3f}")
+    if stepped is not None:
+        print("\n".join(oplog.lines(stepped)))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from trim import oplog
 from trim.oplog import fallbacks
 from trim.procedure import InstrumentError
 
@@ -132,13 +133,15 @@ class NgspiceInstrument:
         self.temperature = temperature
         self.count = 0
         self.notes = []
+        self.stepped = {}
 
     def deck(self, gain, c1, c3, common=None, differential=0.0, start=True, power_up=False):
         """Inputs at common (V, default half supply) +- differential/2, VREF at half supply.
 
-        The operating point is solved twice, from the rough starting point of
-        nodeset.inc (or from zero), then by Newton from the first solution;
-        with power_up, the reading is the end of a transient from AVDD at 0 V."""
+        The operating point is solved three times, from the rough starting
+        point of nodeset.inc (or from zero), then twice by Newton, each from the
+        solution before; with power_up, the reading is the end of a transient
+        from AVDD at 0 V."""
         if gain not in GAIN_PINS or not 0 <= c1 <= 63 or not 0 <= c3 <= 31:
             raise ValueError(f"no such setting: gain {gain}, c1 {c1}, c3 {c3}")
         levels = {pin: pin == GAIN_PINS[gain] for pin in GAIN_PINS.values()}
@@ -179,9 +182,13 @@ class NgspiceInstrument:
                      f"swing={gain * differential:g} temperature={self.simulated_temperature():g}\n")
             text += f'.include "{self.start}"\n'
         if not power_up:
-            # VSOLVE drives a node of its own: the dc sweep over its two values
-            # solves the operating point twice, the second time by Newton from
-            # the first solution.
+            # A dc sweep hands B sources the value of its point before as
+            # time: at the third solution rig.sp's bias source, which stops at
+            # 1 s, would carry half its current.
+            text += ".param bias_stop=1e6\n"
+            # VSOLVE drives a node of its own: the dc sweep over its three
+            # values solves the operating point three times, the later two by
+            # Newton from the solution before, in a few iterations each.
             text += "VSOLVE solve 0 0\n"
 
         text += "\n.control\n"
@@ -198,15 +205,18 @@ class NgspiceInstrument:
         else:
             # The header's reltol of 1e-4 let Newton stop up to 4 uV short at
             # OUT (slow_cold, fast_hot), which the second solution then moved.
+            # At 1e-6 the second solution still moved up to 1.4 uV in 14 of
+            # 720 readings (the tolerance at OUT is 1.5 uV), and the third
+            # agreed with it; 1e-7 stopped Newton altogether at slow_cold.
             text += "option reltol=1e-6 vntol=1e-9\n"
-            text += "dc vsolve 0 1 1\n"
-            text += "let last = 1\n"
+            text += "dc vsolve 0 2 1\n"
+            text += "let last = 2\n"
         text += f"let avdd_v = v({supply})[last]\n"
         text += "let out_v = v(OUT)[last]\n"
         text += "let r_v = v(OUT)[last] - v(VREF)[last]\n"
         if not power_up:
             # taken here, as echo prints six digits
-            text += "let moved_v = v(OUT)[1] - v(OUT)[0]\n"
+            text += "let moved_v = v(OUT)[2] - v(OUT)[1]\n"
         text += "let latch_wrong = 0\n"
         for pin, high in levels.items():
             level = f"v({shifter(pin)})[last]"
@@ -233,8 +243,8 @@ class NgspiceInstrument:
         # Newton can stop short of the true point, and solved again from its
         # own solution such a point moves. Started from the last reading's
         # voltages, the last reading of sample 10 at tt lay 87 uV at OUT from a
-        # cold start. A reading is therefore kept only when its two solutions
-        # agree, else it is solved from zero.
+        # cold start. A reading is therefore kept only when its last two
+        # solutions agree, else it is solved from zero.
         moved = []
         for place, start in ((folder, True), (folder / "cold", False)):
             text, code = self.run(place, self.deck(*setting, start=start))
@@ -298,4 +308,6 @@ class NgspiceInstrument:
             raise InstrumentError(f"ngspice ran past {RUN_MINUTES} minutes; see {log}") from None
         except OSError as error:
             raise InstrumentError(f"ngspice did not start: {error}") from None
-        return log.read_text(errors="replace"), done.returncode
+        text = log.read_text(errors="replace")
+        self.stepped = oplog.add(self.stepped, text)
+        return text, done.returncode

@@ -90,18 +90,19 @@ XLSL   LSD   LSLA  0     0     LSL   LSLB  ls_up
 *------------------------------------------------------------------------------
 * Starting point
 *------------------------------------------------------------------------------
-* The rough values of benches/nodeset.inc, at rest and mid codes: from zero
-* each operating point of the extracted op-amps took some 12 s of gmin
+* The rough values of benches/nodeset.inc, at rest and mid codes, with the
+* levels of benches/levels.inc (model/params.py gives its full path): from
+* zero each operating point of the extracted op-amps took some 12 s of gmin
 * stepping. The control section sets the temperature from the header.
 .param temperature = 27
-.param cooling     = {27 - temperature}
-.nodeset v(xa1.tail)={vdd/2 + 0.63 + 0.0015*cooling}
-.nodeset v(xa2.tail)={vdd/2 + 0.63 + 0.0015*cooling}
-.nodeset v(xa3.tail)={vdd/2 + 0.63 + 0.0015*cooling}
-.nodeset v(tr1a)={0.78 + 0.0012*cooling}  v(tr1b)={0.56 + 0.0012*cooling}
-.nodeset v(tr2a)={0.78 + 0.0012*cooling}  v(tr2b)={0.56 + 0.0012*cooling}
-.nodeset v(tr3a)={0.78 + 0.0012*cooling}  v(tr3b)={0.56 + 0.0012*cooling}
-.nodeset v(vbp)={vdd - 0.71 - 0.001*cooling}
+.include levels.inc
+.nodeset v(xa1.tail)={vdd/2 + vsg_pair}
+.nodeset v(xa2.tail)={vdd/2 + vsg_pair}
+.nodeset v(xa3.tail)={vdd/2 + vsg_pair}
+.nodeset v(tr1a)={vload_a}          v(tr1b)={vload_b}
+.nodeset v(tr2a)={vload_a - 0.006}  v(tr2b)={vload_b}
+.nodeset v(tr3a)={vload_a}          v(tr3b)={vload_b}
+.nodeset v(vbp)={vdd - vsg_bias}
 .nodeset v(fb1)={vdd/2}   v(fb2)={vdd/2}   v(out)={vdd/2}
 .nodeset v(inn3)={vdd/2}  v(inp3)={vdd/2}
 * each shifter at its input's level; left out, some draws fell back to gmin

@@ -25,8 +25,21 @@ VFAR   FAR   0     {vdd/2}
 XRS    OUT   FAR   0     rhigh  w=0.5u l=617u
 XR2    OUT   FAR   0     rhigh  w=0.5u l=617u
 
+*------------------------------------------------------------------------------
+* Starting point
+*------------------------------------------------------------------------------
+* The levels of benches/levels.inc (model/params.py gives its full path), as
+* in the benches' opamp_ol: from zero the operating point took gmin
+* stepping. The control section sets the temperature from the header.
+.param temperature = 27
+.include levels.inc
+.nodeset v(xa.tail)={vdd/2 + vsg_pair}  v(out)={vdd/2}  v(inn)={vdd/2}
+.nodeset v(tra)={vload_a}  v(trb)={vload_b}  v(vbp)={vdd - vsg_bias}
+
 .control
 set num_threads=1
+alterparam temperature=$temp
+reset
 save v(out) v(inp) v(inn)
 ac dec 10 0.01 10k
 let gain = mag(v(out)/(v(inp) - v(inn)))

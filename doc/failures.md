@@ -313,3 +313,79 @@ case still placed it with four, and every run of the dac bench stopped on "too f
 first in the crossings (doc/crossings.md, dac at every crossing), before a CI run reached it. Fix: the
 bench holds the bias awake (BON at AVDD, BONB at AVSS) and the test case's ideal bias takes both ports.
 Rerun at the crossings, the worst DNL is 0.190 step (fast_cold, sample 6).
+
+## 37. Operating points by gmin stepping
+CI took 63 minutes, and on a slower machine pm at slow_cold ran past the sign-off command's 30 minutes:
+the operating points of its AC analyses, and 81 of 210 drift readings, went to some 3,000 iterations of
+gmin stepping (design review DR31). Single operating points of the extracted core, run outside the
+project on pm's deck with its corner sections swapped (ss, tt, ff, sf and fs; -40, 27 and 85 C; 3.0 and
+3.6 V; gains 2 and 10; OUT at VREF and VREF +- 1 V; bridge at 0.8 and 1.8 V), showed four causes:
+1. benches/nodeset.inc started each pair's non-inverting gate at the common mode whatever the input, so
+   at gain 2 and OUT = VREF + 1 V the pair began 0.25 V out of balance (3,536 iterations at tt, 73 with
+   the gate at its pin).
+2. The levels followed temperature only, with coefficients fitted where process and temperature move
+   together (slow_cold, fast_hot): ff and ss at 27 C and tt at 85 C stepped.
+3. The sequencer's gates and rail detectors started from zero; with the levels corrected, 24 of 60
+   points still stepped, and 4 of 60 with those nodes at their awake levels.
+4. Newton's default limit of 100 iterations: from a good start the core takes up to 173. With itl1 500,
+   1 of 240 points stepped (fs, -40 C, 3.0 V, gain 10, bridge at 0.8 V, no configured corner).
+Fix: each level is fitted over the five processes and three temperatures, with the process taken from
+the kit's own corner factor for the oxide (benches/levels.inc); the gates start at their pins; the
+sequencer's nodes start awake; itl1 is 500. A nodeset on each tap gate's middle node (two pMOS in series)
+was tried as well and sent 15 of 240 points back to gmin stepping; it is left out. With the FB ties of
+item 41 every reading of one tt draw went by gmin stepping again, until the bias diode's node started
+at VBP's level; then, over the 720 readings of trim, gain error, CMRR and drift (full run of the
+working tree), two CMRR readings at slow_cold (bridge at 0.8 V) and one drift reading at 85 C still
+stepped, and went by Newton once the first stage's outputs and each pair's inner nodes started at
+their levels (trim, gainerr, cmrr and drift rerun through signoff sim at the three corners, ten draws each: no
+reading of the 120 runs stepped). Each ac now keeps its
+own operating point (keepopinfo), from which the conditions are read, in place of a separate op.
+
+## 38. The third solution of a reading carried half the bias
+A trim reading is solved by a dc sweep of a dummy source, so that Newton solves it again from its own
+solution. With a third point, the last solution moved 91 uV at OUT (trim, slow_cold, sample 1), and the
+reading went on to a solution from zero that ran past 20 minutes. A dc sweep hands B sources the value of
+the point before as time, and rig.sp's bias source, which stops at 1 s, carried half its 500 nA at the
+third point. Fix: the reading's deck sets the stop far beyond any sweep value (bias_stop 1e6).
+
+## 39. A tighter reltol stopped Newton
+At reltol 1e-6 the second solution of a reading moved 1.0 to 1.4 uV at OUT in 14 of 720 readings (the
+tolerance there is 1.5 uV), more than the 1 uV within which two solutions must agree, and each then went
+to a solution from zero by gmin stepping. reltol 1e-7 was tried: at slow_cold, sample 5, gmin and source
+stepping failed and the point fell back to a pseudo-transient. Fix: reltol stays 1e-6 and a third
+solution is taken; the last two agree within 1 uV.
+
+## 40. pd started at mid codes with its code pins low
+The pd bench's starting point set the latches to mid codes while its code pins, as in every transient
+bench, start low and rise at 1 us, so its operating point went to gmin stepping at tt. Fix: its
+starting point takes codes 0, as iq's and func's do.
+
+## 41. FB1 and FB2 floating in power-down
+With every tap and both input switches open, FB1 and FB2 float in power-down (1.44 to 1.90 V on leakage,
+design review DR33). Held at AVSS and AVDD for 15 us of power-down and released (kick's deck at tt,
+outside the project), they were still 0.24 and 0.29 V from their level when the bias returned, 0.1 us
+after the taps close, and the charge into INP less INN at the wake-up rose from 0.0003 to 0.059 pC. So a
+floating FB is not free at the wake-up. Fix: while the clamps are on, FB1 is tied to INN and FB2 to INP,
+the op-amps' other inputs, by a transmission gate each (cells/kakia.sp); they hold FB within 5 uV of the
+pin powered down (pd, row pd_fb_tie).
+
+## 42. CI's time before the operating points were mended
+This history stood in the README's CI paragraph until the operating points came from Newton. Before the
+power-down cells, the clean-clone run of commit 13e6b5f took 40 minutes; with them, the run of commit
+560089b did not finish within CI's 120 minutes. At slow_cold three of the ten mismatch draws then failed
+every DC method at every operating point of the whole macro, 600 to 880 s each, before the 4 ms
+power-up transient that stands in took some 340 s more: the wake-up assist left three nodes to leakage in
+the awake state (item 32). With those nodes tied, the run of commit 9bef0e7 took 63 minutes on 8 cores,
+46.5 of them for the whole-amplifier configuration's rows and 14.5 for its planted faults; none of the
+750 trim, gain-error and CMRR readings fell back, 82 reached their point by gmin stepping (about 16 s
+each), and of the 210 drift readings three fell back and 81 went by gmin stepping. The stability bench at
+slow_cold took some 21 minutes, its AC analyses' points by gmin stepping. On a slower machine the run of
+commit 9340bcd passed 120 minutes, with pm at slow_cold past the sign-off command's 30 minutes (design
+review DR31). Item 37 gives the causes and the fix.
+
+## 43. func stopped at the reset's power-down entry
+With the bias diode's starting value (item 37), func at fast_hot stopped 0.23 us into its transient with
+a timestep too small at IBIAS, where the reset powers the macro down and IBIAS's switches change over;
+its operating point was the same within 10 uV as the run that passed. pd_overlap had stopped in the
+same place at trtol 7 and runs at 1. Fix: func runs at xtrtol 3, which passes it in 528 s against
+676 s at 1 (run at fast_hot through ngspice on the same deck).
