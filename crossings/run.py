@@ -81,6 +81,15 @@ def run_bench(bench, corners, cores):
     return figures, rows, other
 
 
+def settled(verdict, rerun):
+    """Whether an earlier verdict only said that runs at corners now rerun
+    gave no value, so that the rerun's own verdict replaces it."""
+    if not verdict.startswith("not measured"):
+        return False
+    named = set(re.findall(r"\bat (\w+),", verdict))
+    return bool(named) and named <= set(rerun)
+
+
 def earlier_results(path=OUTPUT):
     """The results that the last report holds, for a pass with --only where no
     results file of earlier passes is left, as in a fresh clone."""
@@ -210,6 +219,8 @@ def main(argv=None):
         if arguments.corners and bench in results:
             kept = results[bench]
             kept["figures"] |= figures
+            kept["rows"] = [(name, verdict) for name, verdict in kept["rows"]
+                            if not settled(verdict, arguments.corners)]
             kept["rows"] += [(name, f"{verdict} ({run})") for name, verdict in rows]
             kept["other"] += other
             kept["commit"] += f"; {', '.join(arguments.corners)} rerun from commit {commit or 'unknown'}"

@@ -10,7 +10,8 @@ cut, read cell by cell and simulated, added DR14 to DR19; DR20 and DR21 were fou
 mended, and DR22 and DR23 while the control logic and the model were built. A review of the plan for the
 power-down mode, the temperature-flat trim step and the drawn macro found DR24 to DR27, and a review of
 the drawn core, the model and the logic found DR28 to DR30, with three smaller findings of the same
-reading, R1 to R3. The table below keeps each finding with its
+reading, R1 to R3. A review of the power-down mode and of the cost of CI found DR31 to DR34. The table
+below keeps each finding with its
 failing case, its severity, the fix that went into the design (or the reason for none) and the test or
 run that would fail if it came back. Figures come from ``signoff run signoff/kakia.toml`` with the
 op-amp and trim_dac6 extracted from their layouts, unless a row says otherwise.
@@ -208,8 +209,8 @@ The findings are listed by number.
      - A wake-up assist a DAC (cells/dac_wake.sp): a replica of the units compares the line with the
        reference's share and pulls it down by 50 times the shortfall, in a window of some 300 us after
        the bias returns, off in both steady states. Three attempts are in doc/failures.md, item 22,
-       and three more in item 35. 133.9 us at tt, 178.1 us at slow_cold and 96.9 us at fast_hot
-       (CI run of commit 9bef0e7 on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample); the
+       and three more in item 35. 133.9 us at tt, 178.2 us at slow_cold and 96.8 us at fast_hot
+       (CI run of commit 060ce83 on the extracted core, gain 10, codes 0/0 and 63/31, largest-offset sample); the
        goal of 100 us is not met and stands in signoff/pending.
      - wake bench, row wake at every corner; goal of 100 us
    * - DR25
@@ -221,7 +222,8 @@ The findings are listed by number.
        self-timed sequencer at AVDD level (cells/pd_seq.sp) whose phases wait for the last drive to
        reach its rail: bias off, isolate, clamp, and back in reverse. Reset sets PD asynchronously.
      - pd_overlap bench (reset with the clock stopped, a power-down cycle, DVDD lost in 1 us and in
-       1 ms), rows pd_overlap and pd_states; the planted sequencer fault
+       1 ms), rows pd_overlap and pd_states; pdseq bench (the shifter and the sequencer alone), row
+       pdseq_overlap, which catches the planted sequencer fault
    * - DR26
      - A power-down bit loaded with gain and codes makes every wake-up a load of whatever the inputs
        hold, and the registers live in DVDD flip-flops that the microcontroller's deep sleep clears.
@@ -259,19 +261,66 @@ The findings are listed by number.
        the bridge at VREF. The input switches then took it to 55.9 degrees; Rz from 400 to 480 kOhm
        in the op-amp brought it to 59.3 (pm at fast_hot, CI run of commit 9bef0e7), with Cf3 at
        0.6 pF tried as well (doc/failures.md, item 34).
-     - pm bench, row phase_margin_a3 over every A3 run; tests/test_decks.py (pm checks 14 operating
-       points)
+     - pm bench, row phase_margin_a3 over every A3 run; tests/test_decks.py (pm checks the conditions
+       of 12 operating points)
    * - DR30
      - Each trim reading started Newton from the last reading's node voltages, and Newton stopped short
        of the true point: two readings at one setting lay 46 uV apart at OUT, and the last reading of
        sample 10 at tt lay 87 uV from a cold start (8.7 uV at the input).
      - medium
-     - Each reading starts from the rough values of benches/nodeset.inc and is solved twice in one run,
-       the second time by Newton from the first solution. It is kept only when the two agree within
-       1 uV at OUT, otherwise it is solved from zero in the same way, and a reading that still moves
-       stops the procedure.
+     - Each reading starts from the rough values of benches/nodeset.inc and is solved three times in
+       one run, each time by Newton from the solution before. It is kept only when the last two agree
+       within 1 uV at OUT, otherwise it is solved from zero in the same way, and a reading that still
+       moves stops the procedure (a third solution since DR31, doc/failures.md, item 39).
      - tests/test_trim.py (agreement, a cold start that agrees, a reading that does not repeat); trim at
        tt, ten samples, offset_trimmed moved by 8.7 uV on sample 10 and at most 0.12 uV on the others
+   * - DR31
+     - Operating points cost CI its headroom: a clean-clone run took 63 minutes on one machine and on a
+       slower one passed 120, with pm at slow_cold past the sign-off command's 30 minutes. Its AC
+       analyses, 81 of 210 drift readings and 82 of 750 trim, gain-error and CMRR readings went by gmin
+       stepping (about 16 s each), and the sequencer's planted fault reran a 2 ms transient of the
+       whole macro at three corners.
+     - high
+     - Starting values that follow process as well as temperature (benches/levels.inc, from the kit's
+       own oxide factor of each corner), each pair gate at its own pin, the sequencer's nodes, the bias
+       diode, each pair's inner nodes and the first stage's outputs at their awake levels, and itl1
+       500 (doc/failures.md, items 37 to 39 and 43). Each ac and noise analysis keeps its own
+       operating point; pm's settings are pruned where every corner showed them at least 2 degrees
+       above the worst, 64 AC analyses to 30; the sequencer's fault is aimed at pdseq and the moved
+       gain tap at ac's gain check. Every bench prints its points by gmin stepping, source stepping and the fallback,
+       held by a row named after it with _newton at zero. In the clean-clone CI run of commit 060ce83 no
+       operating point of any bench needed gmin or source stepping or the fallback, pm took 1.5 to 2
+       minutes a corner (16 and more than 30 before), and CI 31.0 minutes (46 on an earlier run of the
+       same benches, README, section 7). At the crossings pm at fast_cold and wake at slow_bcs took
+       about 2 and 11 minutes (doc/crossings.md, commit 060ce83).
+     - rows \*_newton of every bench; ci_time in signoff/pending while over 30 minutes
+   * - DR32
+     - The wake-up takes 262 to 280 us at the three hot crossings, past its 200 us, on the
+       largest-offset draw at the code ends.
+     - medium
+     - Not built yet: a DAC reference of shorter time constant, with the temperature-flat step of
+       DR27. Listed in signoff/pending.
+     - signoff/pending (crossing_wake_hot)
+   * - DR33
+     - FB1 and FB2 float in power-down, with every tap and both input switches open: 1.44 to 1.90 V on
+       leakage. Held at a rail through the power-down they were still 0.24 to 0.29 V off when the bias
+       returned, and the wake-up's differential charge rose from 0.0003 to 0.059 pC (tt, outside the
+       project), so a floating FB is not free.
+     - low
+     - While the clamps are on, FB1 is tied to INN and FB2 to INP, each op-amp's other input, by a
+       transmission gate of 0.5/0.45 um devices (cells/kakia.sp); awake the gates are off with the
+       op-amp's offset across them. Powered down, each FB lies within 7.5 uV of its
+       pin (pd at slow_cold, CI run of commit 060ce83).
+     - pd bench, row pd_fb_tie (FB within 1 mV of its pin, powered down)
+   * - DR34
+     - Each wake-up moves charge into the bridge pins as the pair gates fall from AVDD to the input
+       level; a bridge with an RC filter at the pins sees it as a step.
+     - low
+     - Measured and given in the datasheet, section 8: 0.47 to 0.65 pC out of each pin
+       over the three corners (0.56 pC at tt), about 75 uA at its peak, and -2.9 to +0.4 fC between INP
+       and INN over ten draws at tt (kick, CI run of commit 060ce83). On a filter capacitor C at the pins
+       it is a common-mode step of Q/C, 5.6 uV on 100 nF.
+     - kick bench, stretch rows kick_charge and kick_differential (printed)
    * - R1
      - At ss, 3.0 V, -40 C with bcs passives one of the two crossing draws stopped the trim before any
        code was set: its first operating point was reached only by ngspice's transient fallback, which

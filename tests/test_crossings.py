@@ -27,3 +27,12 @@ def test_report_rebuilt_from_its_own_results(monkeypatch):
     results = run.earlier_results()
     assert set(results) == {bench for bench, _, _ in run.BENCHES}
     assert run.report(run.crossing_corners(), results) == (ROOT / run.OUTPUT).read_text()
+
+
+def test_rerun_settles_only_its_own_misses():
+    # a verdict that only lacked the corners now rerun gives way to the rerun's
+    missing = ("not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after "
+               "30 minutes; see build/crossings/pm/spec/pm/fast_cold/run.log")
+    assert run.settled(missing, ["fast_cold", "slow_bcs"])
+    assert not run.settled(missing, ["slow_bcs"])
+    assert not run.settled("missed on the schematic: 280.25 us (at most 200) at slow_hot", ["slow_hot"])

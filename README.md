@@ -56,9 +56,10 @@ reading is missing, not a number or more than 1.5 V from VREF, or when the measu
 more than a factor of 2 from nominal. `python3 -m trim.bench offset` runs it on the transistors under the
 sign-off command; tests/test_trim.py runs it against a fake part. Each reading is a DC operating point of
 the whole macro. Newton starts from rough values of the nodes that it cannot find from zero
-(benches/nodeset.inc), solves the point twice in one run, the second time from the first solution, and
-keeps the reading only when the two agree within 1 uV at OUT; otherwise the point is solved from zero,
-and a reading that still moves stops the procedure. A reading whose point only ngspice's transient
+(benches/nodeset.inc, with levels that follow process and temperature from benches/levels.inc), solves
+the point three times in one run, each time from the solution before, and keeps the reading only when
+the last two agree within 1 uV at OUT; otherwise the point is solved from zero, and a reading that still
+moves stops the procedure. A reading whose point only ngspice's transient
 fallback reaches is taken from the end of a 4 ms power-up transient with every pin held.
 
 ## 3. Layout
@@ -97,15 +98,18 @@ clamps take both pair gates, the pair's inner nodes and the tail (with the pair'
 leaving, the clamps release, the switches close, then the bias returns. Each trim DAC's gate line, at AVDD
 while powered down, is brought back by an assist (dac_wake) that pulls it down by 50 times the shortfall
 of a replica of its units for some 300 us after the bias returns, and is off in both steady states.
+While the clamps are on, FB1 and FB2, which every open tap and input switch would leave floating, are
+tied by a transmission gate each to INN and INP, their op-amps' other inputs.
 
-Four benches hold the mode. pd holds the macro powered down and prints the AVDD current with the bias
-source on and off, and each pair's gate difference and the largest |Vsg| of its devices with the bridge
-pins at AVSS, half supply, AVDD and split. pd_overlap takes the switch drives through a reset with the
+Five benches hold the mode. pd holds the macro powered down and prints the AVDD current with the bias
+source on and off, each pair's gate difference and the largest |Vsg| of its devices with the bridge
+pins at AVSS, half supply, AVDD and split, and how far each FB lies from its pin. pd_overlap takes the switch drives through a reset with the
 clock stopped, a power-down cycle and DVDD lost in 1 us and in 1 ms, with kakia_ctrl in Icarus, and
 prints the time with a series switch and its clamp both conducting and with an op-amp biased while its
 loop is not fully closed. wake (power/wake.py) finds the largest-offset draw of ten and wakes it at gain 10
 with the codes at both ends, printing the time from PD's fall to OUT within 1 mV of its final value.
-pdseq runs the shifter and the sequencer alone. func wakes the macro after reset without a load and takes
+pdseq runs the shifter and the sequencer alone. kick wakes the macro with the bridge at half supply
+through 1 kOhm and prints the charge into INP and INN in the 50 us after PD falls. func wakes the macro after reset without a load and takes
 it through one power-down cycle between two gains.
 
 ## 5. Control logic and model
@@ -134,7 +138,7 @@ writes doc/yield.md. The datasheet gives both in full.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
-`.ci/run` on a clean clone of commit 9bef0e7, 2026-12-26, whose whole-amplifier configuration ended SIGNOFF
+`.ci/run` on a clean clone of commit 060ce83, 2026-12-26, whose whole-amplifier configuration ended SIGNOFF
 OPEN: every row is met and the one item open is the wake-up's goal, listed in signoff/pending; the other
 three configurations ended SIGNOFF PASS. Source "extracted core" means the whole amplifier with A1, A2,
 A3 and trim_dac6 extracted from their layouts and the other cells as schematics; "extracted cell" means
@@ -162,34 +166,41 @@ same run.
 | gain_change_taps (own) | 0 ns | 0 ns | every corner | extracted core, kakia_ctrl |
 | a3_step (own) | 156 to 469 uV | 237.5 to 391.4 uV | slow_cold, fast_hot | extracted core blocks |
 | dac_dnl (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted core |
-| opamp_gain (own) | ≥ 100 dB | 102.9 dB | fast_hot | extracted core |
+| opamp_gain (own) | ≥ 100 dB | 102.8 dB | fast_hot | extracted core |
 | level_shifter (own) | 0 errors | 0 | every corner | schematic cell |
 | gain_error_cm_low, _high (own) | ±0.5 % | +0.306 % | tt and slow_cold, sample 7 | extracted core |
 | rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot | extracted core |
 | ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0014 dB, 0, 0 | every corner | extracted core |
+| \*_newton (own, one a bench, 20 rows) | 0 points by gmin stepping | 0 | every corner and sample | extracted core and cells |
 | pdseq_order, pdseq_overlap (own) | 0, 0 ns | 0, 0 ns | every corner | schematic cells |
-| pd_current (own) | ≤ 20 nA at tt | 0.348 nA | tt | extracted core |
+| pd_current (own) | ≤ 20 nA at tt | 0.349 nA | tt | extracted core |
 | pd_current_corners (printed) | none | 17.5 nA | fast_hot | extracted core |
-| pd_clamp_gates, pd_clamp_vsg (own) | ≤ 1 mV, ≤ 50 mV | 0.001 mV, 0.016 mV | fast_hot | extracted core |
+| pd_clamp_gates, pd_clamp_vsg (own) | ≤ 1 mV, ≤ 50 mV | 0.000 mV, 0.016 mV | fast_hot | extracted core |
+| pd_fb_tie (own) | ≤ 1 mV | 0.0075 mV | slow_cold | extracted core |
 | pd_overlap, pd_states (own) | 0 ns, 0 | 0 ns, 0 | every corner | extracted core, kakia_ctrl |
-| wake (own) | ≤ 200 us, goal 100 us | 178.1 us, goal missed | slow_cold | extracted core |
+| wake (own) | ≤ 200 us, goal 100 us | 178.2 us, goal missed | slow_cold | extracted core |
+| kick_charge (printed) | none | 0.648 pC a pin | slow_cold | extracted core |
+| kick_differential (printed) | none | -0.0029 pC | tt, sample 6 | extracted core |
 | bandwidth_hot_wcs (own) | ≥ 20 kHz | 22.9 kHz | slow_hot | extracted core |
 | layout_lub, layout_wide_metal (own) | 0 | 0, 0 | both drawn cells | drawn GDS |
 | opamp_gain_rest (own) | ≥ 100 dB | 110.0 dB | fast_hot | extracted cell |
 | dac_dnl_drawn (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted cell |
 | DRC, LVS of opamp and trim_dac6 | 0 errors, match | 0, match |  | drawn GDS |
 
-All six planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, gain 10 stuck
-low in the ac run, the op-amp's middle tie strip dropped, A3's DAC reference mirrored at twice its ratio,
-a gain change that breaks before it makes, and the sequencer connecting the inputs before the clamps have
-released), and the op-amp's swapped pair finger in its own configuration. Every figure not met and every
-part not yet built is listed in signoff/pending, which CI prints. The crossings of the ranges are in
-doc/crossings.md (outside CI, on the extracted core, run on commit 4f647e6, before the wake-up assist's
-last two ties and its larger share, with wake rerun at the hot crossings on commit 3a7ea1c): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
-(slow_hot) and the worst phase margin A3's 60.6 degrees (ff, 3.0 V, 85 C, bcs); the trim set codes on both
-draws at every crossing, ss, 3.0 V, -40 C with bcs passives among them. Two things there are not met or
-not measured: the wake-up takes 262 to 280 us at the three hot crossings, past its 200 us, and pm at
-fast_cold and wake at slow_bcs did not finish within the sign-off command's 30 minutes.
+All six planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, by ac's gain
+check; gain 10 stuck low in the ac run; the op-amp's middle tie strip dropped; A3's DAC reference
+mirrored at twice its ratio; a gain change that breaks before it makes; and the sequencer connecting the
+inputs before the clamps have released, by pdseq), and the op-amp's swapped pair finger in its own
+configuration. Every figure not met and every part not yet built is listed in signoff/pending, which CI
+prints. The crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core, run on
+commit 4f647e6, before the wake-up assist's last two ties, its larger share and the FB ties, with wake rerun at the hot crossings on commit 3a7ea1c, and pm and wake at fast_cold and
+slow_bcs on commit 060ce83): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
+(slow_hot) and the worst phase margins A3's 60.6 degrees (ff, 3.0 V, 85 C, bcs) and A2's 68.0 degrees
+(fast_cold); the trim set codes on both draws at every crossing, ss, 3.0 V, -40 C with bcs passives
+among them. pm at fast_cold and wake at slow_bcs, which had not finished within the sign-off command's
+30 minutes, now take about 2 and 11 minutes, with no operating point by gmin stepping (wake 172.7 us at
+slow_bcs). One thing there is not met: the wake-up takes 262 to 280 us at the three hot crossings, past
+its 200 us.
 `make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
 
 ## 7. Commands
@@ -209,20 +220,55 @@ fast_cold and wake at slow_bcs did not finish within the sign-off command's 30 m
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 9bef0e7 with an empty HOME, took 63 minutes on 8 cores, against an aim of 30; the
-whole-amplifier configuration's rows took 46.5 of them and its planted faults 14.5. Before the
-power-down cells, the run of commit 13e6b5f took 40 minutes; with them, the run of commit 560089b did not
-finish within CI's 120 minutes. At slow_cold three of the ten mismatch draws then failed every DC method
-at every operating point of the whole macro, 600 to 880 s each, before the 4 ms power-up transient that
-stands in took some 340 s more: the wake-up assist left three nodes to leakage in the awake state
-(doc/failures.md, item 32). With those nodes tied, none of the 750 trim, gain-error and CMRR readings at
-the three corners falls back, and 82 reach their point by gmin stepping, about 16 s each. Of the 210
-drift readings three fall back (slow_cold sample 9, the last three of its trim at 27 C on ss transistors)
-and 81 go by gmin stepping, most of them the readings at 27 C on ss and ff transistors, where no other
-bench solves the macro; why Newton does not converge directly there was not found. The stability bench at slow_cold is the longest single run, some 21 minutes: the
-operating points of its AC analyses go by gmin stepping, and restarting each from nodeset.inc sent more
-of them there (tried and undone). The ORFS flow of the control logic takes about a minute, and the model
-bench about a minute a sample.
+commit 060ce83 with an empty HOME, took 31.0 minutes on 8 cores, against the specification's aim of 30
+(ci_time stays in signoff/pending while CI takes longer). The table gives each part's share.
+
+| part | minutes |
+|---|---|
+| install, pytest, generated netlist, layouts and cosim | 0.6 |
+| signoff/kakia.toml, rows | 26.2 |
+| signoff/kakia.toml, planted faults | 3.5 |
+| signoff/kakia_hot.toml | 0.3 |
+| signoff/opamp.toml | 0.2 |
+| signoff/trim_dac6.toml | 0.3 |
+
+An earlier clean-clone run of the same benches (commit d702b69, with the moved-tap fault still on func)
+took 46 minutes on the same machine, its rows 35.7 minutes against 26.2 here; why the two differ by a
+third was not found, so the time above is one run's and not a bound. The whole-amplifier configuration keeps all
+8 cores busy. Most of its time goes to func and pd_overlap (transients of 1.7 and 2 ms with kakia_ctrl in Icarus, at
+three corners), gain error, CMRR and drift (90 trim procedures and their readings), wake (ten offset
+readings, then two 1.5 ms transients with 500 us powered down, at each corner) and kick (13 wake-ups).
+The planted faults run in parallel after the rows, and the longest, A3's DAC mirror on the model's
+block runs, sets their time. The history of CI's time is in doc/failures.md, item 42.
+
+Every operating point of the benches is reached by Newton from the starting point of
+benches/nodeset.inc and benches/levels.inc. Each bench prints how many of its points needed gmin
+stepping (op_stepped), source stepping (op_source) or the transient fallback (op_fallback), and the row
+named after it with _newton holds op_stepped at zero over the bench's corners and samples. The totals
+of the run above follow.
+
+| bench | runs | op_stepped | op_source | op_fallback |
+|---|---|---|---|---|
+| iq | 1 | 0 | 0 | 0 |
+| func | 3 | 0 | 0 | 0 |
+| ac | 3 | 0 | 0 | 0 |
+| noise | 3 | 0 | 0 | 0 |
+| pm | 3 | 0 | 0 | 0 |
+| trim | 30 | 0 | 0 | 0 |
+| gainerr | 30 | 0 | 0 | 0 |
+| cmrr | 30 | 0 | 0 | 0 |
+| drift | 30 | 0 | 0 | 0 |
+| model_params | 3 | 0 | 0 | 0 |
+| model | 10 | 0 | 0 | 0 |
+| opamp_ol | 3 | 0 | 0 | 0 |
+| dac | 30 | 0 | 0 | 0 |
+| ls | 3 | 0 | 0 | 0 |
+| pdseq | 3 | 0 | 0 | 0 |
+| pd | 3 | 0 | 0 | 0 |
+| pd_overlap | 3 | 0 | 0 | 0 |
+| kick | 13 | 0 | 0 | 0 |
+| wake | 3 | 0 | 0 | 0 |
+| ac, signoff/kakia_hot.toml | 2 | 0 | 0 | 0 |
 
 ## 8. Sign-off
 
@@ -244,8 +290,8 @@ While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Four configu
 |---|---|
 | cells/ | one subcircuit a file, with the reasons for its sizes beside the devices |
 | layout/ | the layout scripts of the drawn cells and the LU.b and wide-metal measurement |
-| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers, conditions.inc the level-shifter check, nodeset.inc the starting point of every operating point |
-| trim/ | the trim procedure, its instruments (ngspice and a fake), the command benches and the fallback count |
+| benches/ | ngspice testbenches; rig.sp holds the supplies, bias source and pin drivers, conditions.inc the level-shifter check, nodeset.inc and levels.inc the starting point of every operating point |
+| trim/ | the trim procedure, its instruments (ngspice and a fake), the command benches and the count of operating points that Newton alone did not reach (oplog) |
 | power/ | the wake-up bench |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |

@@ -86,24 +86,25 @@ Rows of the macro's configuration judged at these corners:
 
 ## 6. pm: phase margins, four gains, three levels
 
-The pm bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6).
+The pm bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6; fast_cold, slow_bcs rerun from commit 060ce83).
 
 | crossing | a1_deg | a2_deg | a3_deg | gain_miss_db | latch_wrong |
 |---|---|---|---|---|---|
 | slow_hot | 91.441 | 101.3 | 81.566 | 0.00020526 | 0 |
 | fast_hot_low_wcs | 92.092 | 101.81 | 81.622 | 0.00045337 | 0 |
 | fast_hot_low_bcs | 73.576 | 80.793 | 60.592 | 0.00083828 | 0 |
-| fast_cold | not printed | not printed | not printed | not printed | not printed |
-| slow_bcs | 85.254 | 95.175 | 69.208 | 0.00013855 | 0 |
+| fast_cold | 111.9 | 68.012 | 86.417 | 0.00010917 | 0 |
+| slow_bcs | 85.244 | 95.178 | 69.208 | 0.00016365 | 0 |
 
 Rows of the macro's configuration judged at these corners:
 
-- phase_margin_a1: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
-- phase_margin_a2: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
-- phase_margin_a3: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
-- pm_gain: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
-- pm_latches: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
-- pm_operating_point: not measured: 1 of 5 runs gave no value: at fast_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/pm/spec/pm/fast_cold/run.log
+- phase_margin_a1: met on the schematic: 85.2438 deg (at least 55) at slow_bcs; 2 values from 85.244 to 111.9 (2026-12-26, commit 060ce83)
+- phase_margin_a2: met on the schematic: 68.0117 deg (at least 55) at fast_cold; 2 values from 68.012 to 95.178 (2026-12-26, commit 060ce83)
+- phase_margin_a3: met on the schematic: 69.2079 deg (at least 55) at slow_bcs; 2 values from 69.208 to 86.417 (2026-12-26, commit 060ce83)
+- pm_gain: met on the schematic: 0.000163655 dB (at most 0.1) at slow_bcs; 2 values from 0.00010917 to 0.00016365 (2026-12-26, commit 060ce83)
+- pm_latches: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-26, commit 060ce83)
+- pm_operating_point: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-26, commit 060ce83)
+- pm_newton: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-26, commit 060ce83)
 
 ## 7. noise: input noise at 1 kHz, three code settings
 
@@ -180,17 +181,18 @@ Rows of the macro's configuration judged at these corners:
 
 ## 11. wake: wake-up at the code ends
 
-The wake bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6; slow_hot, fast_hot_low_wcs, fast_hot_low_bcs rerun from commit 3a7ea1c).
+The wake bench printed these figures at each crossing (run of 2026-12-26, commit 4f647e6; slow_hot, fast_hot_low_wcs, fast_hot_low_bcs rerun from commit 3a7ea1c; fast_cold, slow_bcs rerun from commit 060ce83).
 
 | crossing | wake_us | wake_sample |
 |---|---|---|
 | slow_hot | 280.25 | 8 |
 | fast_hot_low_wcs | 264.89 | 8 |
 | fast_hot_low_bcs | 262.38 | 8 |
-| fast_cold | 142.75 | 3 |
-| slow_bcs | not printed | not printed |
+| fast_cold | 131.07 | 3 |
+| slow_bcs | 172.7 | 3 |
 
 Rows of the macro's configuration judged at these corners:
 
-- wake: not measured: 1 of 5 runs gave no value: at slow_bcs, the command of bench wake had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/wake/spec/wake/slow_bcs/command.log
 - wake: missed on the schematic: 280.25 us (at most 200) at slow_hot; 3 values from 262.38 to 280.25, 3 outside (2026-12-26, commit 3a7ea1c)
+- wake: met on the schematic: 172.7 us (at most 200) at slow_bcs; 2 values from 131.07 to 172.7 (2026-12-26, commit 060ce83)
+- wake_newton: met on the schematic: 0 (at most 0) at fast_cold; 2 values from 0 to 0 (2026-12-26, commit 060ce83)

@@ -122,7 +122,7 @@ their layouts and the other cells as schematics.
 |---|---|---|---|---|---|---|---|
 | Supply current | AVDD 3.3 V, 27 C, no signal | 9.75 | 9.75 | 9.75 | uA | <= 12 | extracted core |
 | Input offset, untrimmed | gain 10, mid codes | -778.1 | -361.4 | 805.5 | uV | printed only | extracted core |
-| Input offset, trimmed | gain 10, trimmed at the corner | -80.02 | 9.655 | 73.89 | uV | +-200 | extracted core |
+| Input offset, trimmed | gain 10, trimmed at the corner | -80.02 | 9.654 | 73.89 | uV | +-200 | extracted core |
 | Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -213.8 | 85.15 | 196.8 | uV | +-300 (stretch) | extracted core |
 | Gain error | gain 10, VREF +-1 V, trimmed codes | -0.162 | 0.03 | 0.305 | % | +-0.5 | extracted core |
 | Gain error | as above, common mode 0.8 V | -0.159 | 0.031 | 0.306 | % | +-0.5 | extracted core |
@@ -132,26 +132,29 @@ their layouts and the other cells as schematics.
 | Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 22.88 |  | 23.48 | kHz | >= 20 | extracted core |
 | CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 73.94 | 81.99 | 130.4 | dB | >= 66 | extracted core |
 | Input noise density | 1 kHz, gain 10, .noise | 134 | 157.8 | 178.5 | nV/rtHz | <= 200 | extracted core |
-| Phase margin A1 | worst of four gains | 73.73 | 88.92 | 110.3 | deg | >= 55 | extracted core |
-| Phase margin A2 | worst of four gains | 80.99 | 98.8 | 118.7 | deg | >= 55 | extracted core |
-| Phase margin A3 | sampling capacitor on and off | 59.31 | 76.19 | 87.57 | deg | >= 55 | extracted core |
-| Op-amp open-loop gain | into A1's load, both swing ends | 102.9 | 114.1 | 119.8 | dB | >= 100 | extracted core |
+| Phase margin A1 | worst of four gains | 73.72 | 88.91 | 110.3 | deg | >= 55 | extracted core |
+| Phase margin A2 | worst of four gains | 80.98 | 98.8 | 118.7 | deg | >= 55 | extracted core |
+| Phase margin A3 | sampler connected, bridge 0.8 to 1.8 V | 59.31 | 76.19 | 87.57 | deg | >= 55 | extracted core |
+| Op-amp open-loop gain | into A1's load, both swing ends | 102.8 | 114.1 | 119.8 | dB | >= 100 | extracted core |
 | A1 trim DAC DNL | 64 codes, every sample | 0.02483 | 0.06673 | 0.1866 | step | <= 0.3 | extracted core |
-| Model offset agreement | gain 10, equal corner, sample and codes | 0.16 | 2.522 | 3.975 | uV | <= 40 | model and extracted core |
+| Model offset agreement | gain 10, equal corner, sample and codes | 0.167 | 2.511 | 3.985 | uV | <= 40 | model and extracted core |
 | A3 trim step at A3's input | nominal blocks | 237.5 | 301.6 | 391.4 | uV | >= 156.25, <= 468.75 | extracted core |
 | Time with no gain tap closed | three gain changes by kakia_ctrl | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
-| Supply current, powered down | AVDD, bias source on and off | 0.0913 | 0.348 | 17.51 | nA | printed only | extracted core |
-| Pair gate difference, powered down | bridge pins at AVSS, AVDD, split | 0 | 0 | 0.001 | mV | <= 1 | extracted core |
+| Supply current, powered down | AVDD, bias source on and off | 0.09364 | 0.3489 | 17.51 | nA | printed only | extracted core |
+| Pair gate difference, powered down | bridge pins at AVSS, AVDD, split | 0 | 0 | 0 | mV | <= 1 | extracted core |
 | Pair device Vsg, powered down | the same four cases | 0 | 0 | 0.016 | mV | <= 50 | extracted core |
+| FB to its tie's pin, powered down | the same four cases | 0.003933 | 0.004321 | 0.007482 | mV | <= 1 | extracted core |
 | Switch and clamp overlap | PD, reset, DVDD lost in 1 us and 1 ms | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
-| Wake-up to 1 mV at OUT | gain 10, code ends, largest-offset sample | 96.88 | 133.9 | 178.1 | us | <= 200 | extracted core |
+| Wake-up to 1 mV at OUT | gain 10, code ends, largest-offset sample | 96.76 | 133.9 | 178.2 | us | <= 200 | extracted core |
+| Wake-up charge through a bridge pin | bridge at half supply, 50 us after PD falls | 0.4675 | 0.5599 | 0.6484 | pC | printed only | extracted core |
+| Wake-up charge, INP less INN | the same, ten mismatch samples at tt | -0.002879 | -0.0002342 | 0.0004122 | pC | printed only | extracted core |
 | Control logic testbench failures | every gain pair, code edges | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
 | Outputs X or Z after reset | Icarus | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
 | Control logic setup slack | routed, slow and fast, 5 % derate | 28.29 | 28.29 | 28.29 | ns | >= 0 | routed logic |
 | Control logic hold slack | routed, slow and fast, 5 % derate | 0.1048 | 0.1048 | 0.1048 | ns | >= 0 | routed logic |
 | Control logic violations | routing, DRC and antenna | 0 | 0 | 0 |  | <= 0 | routed logic |
 
-Run: signoff run inside .ci/run on a clean clone of commit 9bef0e7, 2026-12-26 (extracted core; routed logic for the flow rows).
+Run: signoff run inside .ci/run on a clean clone of commit 060ce83, 2026-12-26 (extracted core; routed logic for the flow rows).
 <!-- characteristics: end -->
 
 ## 6. Typical curves
@@ -238,7 +241,18 @@ carries current, whatever VREF is.
 On waking, each trim DAC's gate line, which sits at AVDD while powered down, must come back to within
 0.7 mV of its level, which on the reference's own 28 nA took about 1 ms. An assist in each DAC (dac_wake)
 compares the line with a replica of the units and pulls it down by 50 times the replica's shortfall for
-some 300 us after the bias returns, and is off in both steady states.
+some 300 us after the bias returns, and is off in both steady states. While the clamps are on, FB1 and
+FB2, which every open tap and input switch would leave floating, are tied by a transmission gate each to
+INN and INP, their op-amps' other inputs, so that the feedback nodes wake at their level.
+
+At each wake-up the pair gates fall from AVDD to the input level as the input switches close, and the
+charge that this takes flows through the bridge pins. A bridge with an RC filter at the pins sees it as
+a step that decays with the filter; the part that differs between INP and INN is what reaches the
+output. The kick bench wakes the macro at gain 10 with both pins at half supply through 1 kOhm and
+integrates the current into each pin over the 50 us after PD falls. The charge flows out of each pin
+into the bridge, about 0.56 pC at tt; on a filter capacitor C at the pins it makes a common-mode step of
+Q/C (5.6 uV on 100 nF) and a differential step of at most 2.9 fC/C (29 nV on 100 nF), which the filter's
+own time constant then carries away.
 
 The figures below come from the sign-off run named in section 5, on the extracted core.
 
@@ -248,7 +262,11 @@ The figures below come from the sign-off run named in section 5, on the extracte
 | pair gate difference, powered down | bridge pins at AVSS, half supply, AVDD and split | | | 0.001 | mV |
 | pair device Vsg, powered down | the same four cases | | | 0.016 | mV |
 | switch and clamp overlap | PD cycle, reset with the clock stopped, DVDD lost in 1 us and 1 ms | | | 0 | ns |
-| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | 96.9 | 133.9 | 178.1 | us |
+| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | 96.8 | 133.9 | 178.2 | us |
+| FB1, FB2 from their pins, powered down | bridge pins at AVSS, half supply, AVDD and split | | | 0.0075 | mV |
+| charge out of a bridge pin at wake-up | gain 10, mid codes, pins at half supply through 1 kOhm, nominal | 0.468 | 0.560 | 0.648 | pC |
+| charge into INP less INN at wake-up | as above, ten mismatch samples, tt | -0.0029 | -0.0002 | 0.0004 | pC |
+| peak current through a bridge pin at wake-up | as above, nominal | | 75.4 | 77.6 | uA |
 
 The power-down current is held to 20 nA at tt (goal 6 nA) and printed at the other corners, where it is
 leakage; the wake-up is held to 200 us (goal 100 us). The gain and codes live in kakia_ctrl's DVDD
@@ -286,11 +304,11 @@ loops at gain 10, and the whole macro held powered down for iq_pd and rpd).
 | white input noise | 133 | 112.6 | 151.8 | nV/rtHz |
 | 1/f corner of the input noise | 358.6 | 372.3 | 332.1 | Hz |
 | AVDD current beside IBIAS | 9.232 | 9.207 | 9.261 | uA |
-| output resistance | 2.653 | 1.989 | 21.28 | Ohm |
-| AVDD current, powered down | 0.3293 | 0.0676 | 17.49 | nA |
-| OUT to VREF, powered down | 11.74 | 17.89 | 7.025 | MOhm |
+| output resistance | 2.674 | 2.026 | 21.31 | Ohm |
+| AVDD current, powered down | 0.3342 | 0.07551 | 17.5 | nA |
+| OUT to VREF, powered down | 11.86 | 17.94 | 7.084 | MOhm |
 
-Run: signoff run inside .ci/run on a clean clone of commit 9bef0e7, 2026-12-26 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
+Run: signoff run inside .ci/run on a clean clone of commit 060ce83, 2026-12-26 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
 <!-- model parameters: end -->
 
 The model_agreement row compares the model with the transistors at equal corner, sample and codes:
@@ -343,8 +361,7 @@ run of section 5 follows.
 |---|---|
 | trim_step_tracking | a DAC reference that tracks gm1 over temperature (design review DR27) is not built yet |
 | model_every_gain | bandwidth and noise at every gain, swing, slew and output impedance in the model, with rows against the transistors (design review DR28), are not built yet |
-| kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.1 us at slow_cold, 133.9 us at tt, 96.9 us at fast_hot (wake, extracted core), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
+| kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.2 us at slow_cold, 133.9 us at tt, 96.8 us at fast_hot (wake, extracted core, CI run of commit 060ce83), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
 | crossing_wake_hot | the wake-up takes 262 to 280 us at the three hot crossings (ss and ff at 3.0 V and 85 C, largest-offset sample 8), past the row's 200 us (doc/crossings.md, rerun on commit 3a7ea1c; 307 to 322 us before the assist's 5 % larger share): A1's gate line stops 3 mV above its level and the reference's own time constant, about 100 us there, sets the rest |
-| crossing_pm_fast_cold | pm at ff, 3.6 V, -40 C with wcs passives did not finish within the sign-off command's 30 minutes: its AC analyses reach their operating points by gmin stepping (doc/crossings.md) |
-| crossing_wake_slow_bcs | wake at ss, 3.0 V, -40 C with bcs passives did not finish within the sign-off command's 30 minutes (doc/crossings.md) |
+| ci_time | CI took 31.0 minutes on 8 cores against the specification's aim of 30 (clean clone of 060ce83; an earlier clean-clone run of the same benches took 46, for a reason not found): every operating point now comes from Newton, and the rows are bound by the processor time of func and pd_overlap, the 90 trim procedures, wake and kick |
 <!-- pending: end -->
