@@ -220,21 +220,23 @@ its 200 us.
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 060ce83 with an empty HOME, took 31.0 minutes on 8 cores, against the specification's aim of 30
-(ci_time stays in signoff/pending while CI takes longer). The table gives each part's share.
+commit 59d21da with an empty HOME, took 39.4 minutes on 8 cores; the run before it, of commit 060ce83
+with the same benches, took 31.0. The specification's aim is 30, and ci_time stays in signoff/pending
+while CI takes longer. The table gives each part's share in both runs.
 
-| part | minutes |
-|---|---|
-| install, pytest, generated netlist, layouts and cosim | 0.6 |
-| signoff/kakia.toml, rows | 26.2 |
-| signoff/kakia.toml, planted faults | 3.5 |
-| signoff/kakia_hot.toml | 0.3 |
-| signoff/opamp.toml | 0.2 |
-| signoff/trim_dac6.toml | 0.3 |
+| part | 060ce83, minutes | 59d21da, minutes |
+|---|---|---|
+| install, pytest, generated netlist, layouts and cosim | 0.6 | 0.6 |
+| signoff/kakia.toml, rows | 26.2 | 33.7 |
+| signoff/kakia.toml, planted faults | 3.5 | 4.3 |
+| signoff/kakia_hot.toml | 0.3 | 0.3 |
+| signoff/opamp.toml | 0.2 | 0.2 |
+| signoff/trim_dac6.toml | 0.3 | 0.3 |
+| whole | 31.0 | 39.4 |
 
-An earlier clean-clone run of the same benches (commit d702b69, with the moved-tap fault still on func)
-took 46 minutes on the same machine, its rows 35.7 minutes against 26.2 here; why the two differ by a
-third was not found, so the time above is one run's and not a bound. The whole-amplifier configuration keeps all
+The two runs differ by a quarter in the same benches, and a third clean-clone run (commit d702b69, with
+the moved-tap fault still on func) took 46 minutes, its rows 35.7; why the machine's pace varies so was
+not found, so these are single runs' times, not bounds. The whole-amplifier configuration keeps all
 8 cores busy. Most of its time goes to func and pd_overlap (transients of 1.7 and 2 ms with kakia_ctrl in Icarus, at
 three corners), gain error, CMRR and drift (90 trim procedures and their readings), wake (ten offset
 readings, then two 1.5 ms transients with 500 us powered down, at each corner) and kick (13 wake-ups).
@@ -245,7 +247,7 @@ Every operating point of the benches is reached by Newton from the starting poin
 benches/nodeset.inc and benches/levels.inc. Each bench prints how many of its points needed gmin
 stepping (op_stepped), source stepping (op_source) or the transient fallback (op_fallback), and the row
 named after it with _newton holds op_stepped at zero over the bench's corners and samples. The totals
-of the run above follow.
+follow; they are the same in both runs above.
 
 | bench | runs | op_stepped | op_source | op_fallback |
 |---|---|---|---|---|

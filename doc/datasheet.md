@@ -363,5 +363,5 @@ run of section 5 follows.
 | model_every_gain | bandwidth and noise at every gain, swing, slew and output impedance in the model, with rows against the transistors (design review DR28), are not built yet |
 | kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.2 us at slow_cold, 133.9 us at tt, 96.8 us at fast_hot (wake, extracted core, CI run of commit 060ce83), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
 | crossing_wake_hot | the wake-up takes 262 to 280 us at the three hot crossings (ss and ff at 3.0 V and 85 C, largest-offset sample 8), past the row's 200 us (doc/crossings.md, rerun on commit 3a7ea1c; 307 to 322 us before the assist's 5 % larger share): A1's gate line stops 3 mV above its level and the reference's own time constant, about 100 us there, sets the rest |
-| ci_time | CI took 31.0 minutes on 8 cores against the specification's aim of 30 (clean clone of 060ce83; an earlier clean-clone run of the same benches took 46, for a reason not found): every operating point now comes from Newton, and the rows are bound by the processor time of func and pd_overlap, the 90 trim procedures, wake and kick |
+| ci_time | CI took 31.0 and 39.4 minutes on 8 cores in two clean-clone runs of the same benches (060ce83, 59d21da), against the specification's aim of 30: every operating point now comes from Newton, and the rows are bound by the processor time of func and pd_overlap, the 90 trim procedures, wake and kick |
 <!-- pending: end -->
