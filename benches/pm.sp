@@ -129,11 +129,12 @@ set latch_total = 0
 set miss_worst = 0
 
 * Settings. With the bridge at half supply (0 below) the loops are opened
-* at each gain and at VREF and VREF +- 1 V; then A3 alone at the ends of the bridge's range
-* with VREF at half supply, where A3 drives the difference of the bridge
-* and VREF through R3, at VREF + 1 V with the sampler connected, the lowest
-* of the three levels and both sampler states at each end (57.2 degrees at
-* 0.8 V, fast_hot, before the input switches).
+* at each gain and at VREF and VREF +- 1 V; then A3 alone at the ends of
+* the bridge's range with VREF at half supply, where A3 drives the
+* difference of the bridge and VREF through R3, at VREF + 1 V with the
+* sampler connected, the lowest of the three levels and both sampler
+* states at each end (57.2 degrees at 0.8 V, fast_hot, before the input
+* switches).
 *
 * Settings are left out only where the full run of every setting at tt,
 * slow_cold and fast_hot (signoff run of 2026-12-26, before this pruning)
@@ -147,7 +148,7 @@ set miss_worst = 0
 *   A3 with the sampler open: 5.8 or more; with it connected at levels 0
 *     and -1: 3.1 or more.
 * This halves the ac analyses, from 64 to 30; each solves its operating
-* point afresh, which costs about 3 s of the run's 4 minutes.
+* point afresh by Newton, about 3 s of a run of 1.5 to 2 minutes.
 foreach bridge 0 0.8 1.8
   if $bridge = 0
     set gains = ( 2 4 7 10 )

@@ -102,7 +102,9 @@ XLT3_0 DVDD  AVDD  AVSS  T3_0  T3H0  T3L0  ls_up
 * returned. While the clamps are on, each FB is tied to its op-amp's other
 * input pin, whose level it holds awake; awake the ties are off with only
 * the op-amp's offset across them. Last in the netlist, so that every
-* device above keeps its mismatch draw.
+* device above keeps its mismatch draw. Narrowest and shortest hv devices:
+* the ties carry no DC current, and small ones add the least leakage and
+* capacitance to FB.
 XFN1   FB1   CLP   INN   AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 XFP1   FB1   CLPB  INN   AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
 XFN2   FB2   CLP   INP   AVSS  sg13_hv_nmos  w=0.5u  l=0.45u

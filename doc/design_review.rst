@@ -290,8 +290,9 @@ The findings are listed by number.
        gain tap at ac's gain check. Every bench prints its points by gmin stepping, source stepping and the fallback,
        held by a row named after it with _newton at zero. In the clean-clone CI run of commit 060ce83 no
        operating point of any bench needed gmin or source stepping or the fallback, pm took 1.5 to 2
-       minutes a corner (16 and more than 30 before), and CI 31.0 minutes; the clean-clone run of
-       59d21da, the same benches, took 39.4, with no point stepped either (README, section 7). At the crossings pm at fast_cold and wake at slow_bcs took
+       minutes a corner (16 and more than 30 before), and CI 31.0 minutes; the clean-clone runs of
+       59d21da and 800ea61, the same benches, took 39.4 and 34.9, with no point stepped either
+       (README, section 7). At the crossings pm at fast_cold and wake at slow_bcs took
        about 2 and 11 minutes (doc/crossings.md, commit 060ce83).
      - rows \*_newton of every bench; ci_time in signoff/pending while over 30 minutes
    * - DR32

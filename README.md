@@ -219,22 +219,22 @@ its 200 us.
 | `make curves RUN=...` | outside CI (needs matplotlib): the datasheet's curves from the decks in doc/curves/, the last sign-off run and the yield |
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole run, on a clean clone of
-commit 59d21da with an empty HOME, took 39.4 minutes on 8 cores; the run before it, of commit 060ce83
-with the same benches, took 31.0. The specification's aim is 30, and ci_time stays in signoff/pending
-while CI takes longer. The table gives each part's share in both runs.
+CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole runs, each on a clean
+clone with an empty HOME and 8 cores, ran the same benches and took 31.0 minutes (commit 060ce83), 39.4
+(59d21da) and 34.9 (800ea61), and printed the same figures. The specification's aim is 30, and ci_time
+stays in signoff/pending while CI takes longer. The table gives each part's share in each run.
 
-| part | 060ce83, minutes | 59d21da, minutes |
-|---|---|---|
-| install, pytest, generated netlist, layouts and cosim | 0.6 | 0.6 |
-| signoff/kakia.toml, rows | 26.2 | 33.7 |
-| signoff/kakia.toml, planted faults | 3.5 | 4.3 |
-| signoff/kakia_hot.toml | 0.3 | 0.3 |
-| signoff/opamp.toml | 0.2 | 0.2 |
-| signoff/trim_dac6.toml | 0.3 | 0.3 |
-| whole | 31.0 | 39.4 |
+| part | 060ce83, minutes | 59d21da, minutes | 800ea61, minutes |
+|---|---|---|---|
+| install, pytest, generated netlist, layouts and cosim | 0.6 | 0.6 | 0.8 |
+| signoff/kakia.toml, rows | 26.2 | 33.7 | 29.5 |
+| signoff/kakia.toml, planted faults | 3.5 | 4.3 | 3.9 |
+| signoff/kakia_hot.toml | 0.3 | 0.3 | 0.2 |
+| signoff/opamp.toml | 0.2 | 0.2 | 0.2 |
+| signoff/trim_dac6.toml | 0.3 | 0.3 | 0.3 |
+| whole | 31.0 | 39.4 | 34.9 |
 
-The two runs differ by a quarter in the same benches, and a third clean-clone run (commit d702b69, with
+The runs differ by up to a quarter in the same benches, and a third clean-clone run (commit d702b69, with
 the moved-tap fault still on func) took 46 minutes, its rows 35.7; why the machine's pace varies so was
 not found, so these are single runs' times, not bounds. The whole-amplifier configuration keeps all
 8 cores busy. Most of its time goes to func and pd_overlap (transients of 1.7 and 2 ms with kakia_ctrl in Icarus, at
@@ -247,7 +247,7 @@ Every operating point of the benches is reached by Newton from the starting poin
 benches/nodeset.inc and benches/levels.inc. Each bench prints how many of its points needed gmin
 stepping (op_stepped), source stepping (op_source) or the transient fallback (op_fallback), and the row
 named after it with _newton holds op_stepped at zero over the bench's corners and samples. The totals
-follow; they are the same in both runs above.
+follow; they are the same in the three runs above.
 
 | bench | runs | op_stepped | op_source | op_fallback |
 |---|---|---|---|---|
