@@ -3,8 +3,8 @@
 #------------------------------------------------------------------------------
 CONFIG   := signoff/kakia.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL  := iq func ac noise pm opamp_ol dac ls pdseq pd pd_overlap wake trim gainerr cmrr rules
-DRAWN    := opamp trim_dac6
+TYPICAL  := iq func ac noise pm opamp_ol dac dac_tc ls pdseq pd pd_overlap wake trim gainerr cmrr rules
+DRAWN    := opamp trim_dac6 trim_dac5 dac_ref
 GDS      := $(DRAWN:%=build/gds/%.gds)
 PYTHON   := python3
 RUN      ?= the last sign-off run in build/signoff

@@ -4,6 +4,7 @@ KAKIA trim_dac6 transfer and linearity
 *------------------------------------------------------------------------------
 .include ../cells/bias.sp
 .include ../cells/trim_dac6.sp
+.include ../cells/dac_ref.sp
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -55,16 +56,39 @@ RTB0   TSB0    TB0     1k
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
-XDAC   DACVDD  0       VBP     TRA   TRB
+XDAC   DACVDD  0       TRA     TRB
 +      T5      T4      T3      T2    T1    T0
 +      TB5     TB4     TB3     TB2   TB1   TB0
-+      NR      VBD     trim_dac6
++      NR      VBD     VBC     trim_dac6
+* the reference on AVDD, so that VDAC reads the DAC alone
+XREF   AVDD    0       VBP     NR    0       dac_ref
+
+*------------------------------------------------------------------------------
+* Starting point
+*------------------------------------------------------------------------------
+* The levels of benches/levels.inc at the header's temperature, which the
+* control section sets. From zero, one draw in ten at tt went by gmin
+* stepping.
+.param temperature = 27
+.include levels.inc
+.nodeset v(nr)={vgs_dac}   v(vbd)={vdd - vsg_dac}   v(vbc)={vdd - vsg_dac - vsg_casc}
+* each unit's drain at the gate line's level, where its cascode holds it
+.nodeset v(xdac.u5)={vdd - vsg_dac}  v(xdac.u4)={vdd - vsg_dac}  v(xdac.u3)={vdd - vsg_dac}
+.nodeset v(xdac.u2)={vdd - vsg_dac}  v(xdac.u1)={vdd - vsg_dac}  v(xdac.u0)={vdd - vsg_dac}
+.nodeset v(xref.ga)={vgs_ref}   v(xref.gb)={vgs_ref + 0.019}   v(xref.rt)={vgs_ref + vsg_pair}
+* the replica's inner nodes and B's diode; without them both points at
+* ss, 3.0 V and 27 C went by gmin stepping on half the draws
+.nodeset v(xref.sa)={vgs_ref + vsg_pair - 0.065}   v(xref.sb)={vgs_ref + vsg_pair - 0.065}
+.nodeset v(xref.db)={vgs_dac + 0.05}
+.nodeset v(vbp)={vdd - vsg_bias}
 
 *------------------------------------------------------------------------------
 * Code sweep
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
+alterparam temperature=$temp
+reset
 save vtra#branch vtrb#branch vdac#branch
 dc vcode 0 63 1
 

@@ -51,8 +51,31 @@
 *------------------------------------------------------------------------------
 * Trim DACs
 *------------------------------------------------------------------------------
-.nodeset v(xdut.xcore.nr1)={vgs_dac}          v(xdut.xcore.nr3)={vgs_dac}
+.nodeset v(xdut.xcore.nr)={vgs_dac}
+* A3's DAC has 32 diode units at twice the current, so its lines sit lower
 .nodeset v(xdut.xcore.vbd1)={vdd - vsg_dac}   v(xdut.xcore.vbd3)={vdd - vsg_dac - 0.028}
+.nodeset v(xdut.xcore.vbc1)={vdd - vsg_dac - vsg_casc}
+.nodeset v(xdut.xcore.vbc3)={vdd - vsg_dac - 0.028 - vsg_casc - 0.040}
+* each unit's drain at its gate line's level, where its cascode holds it;
+* without them one draw in ten of dac_tc at ss, 3.0 V and 27 C went by
+* gmin stepping
+.nodeset v(xdut.xcore.xd1.u5)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd1.u4)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd1.u3)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd1.u2)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd1.u1)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd1.u0)={vdd - vsg_dac}
+.nodeset v(xdut.xcore.xd3.u4)={vdd - vsg_dac - 0.028}
+.nodeset v(xdut.xcore.xd3.u3)={vdd - vsg_dac - 0.028}
+.nodeset v(xdut.xcore.xd3.u2)={vdd - vsg_dac - 0.028}
+.nodeset v(xdut.xcore.xd3.u1)={vdd - vsg_dac - 0.028}
+.nodeset v(xdut.xcore.xd3.u0)={vdd - vsg_dac - 0.028}
+* the reference's replica, its gates two diodes above AVSS
+.nodeset v(xdut.xcore.xref.ga)={vgs_ref}       v(xdut.xcore.xref.gb)={vgs_ref + 0.019}
+.nodeset v(xdut.xcore.xref.rt)={vgs_ref + vsg_pair}
+.nodeset v(xdut.xcore.xref.sa)={vgs_ref + vsg_pair - 0.065}
+.nodeset v(xdut.xcore.xref.sb)={vgs_ref + vsg_pair - 0.065}
+.nodeset v(xdut.xcore.xref.db)={vgs_dac + 0.05}
 
 *------------------------------------------------------------------------------
 * Loops
@@ -111,10 +134,13 @@
 .nodeset v(xdut.xcore.xa2.gn)={common + swing/(2*gain)}  v(xdut.xcore.xa2.gp)={common + swing/(2*gain)}
 .nodeset v(xdut.xcore.xa3.gn)={(common + swing/2 + reference)/2}
 .nodeset v(xdut.xcore.xa3.gp)={(common + swing/2 + reference)/2}
-* the wake-up assists' window, long over
+* the wake-up assists' window, long over, and each replica's cascoded
+* drain at its gate line's level; E and F take none (set near AVDD and at
+* AVSS, Newton failed on the extracted core at tt)
+.nodeset v(xdut.xcore.xw1.er)={vdd - vsg_dac}  v(xdut.xcore.xw3.er)={vdd - vsg_dac - 0.028}
 .nodeset v(xdut.xcore.xw1.wt)={vdd}  v(xdut.xcore.xw3.wt)={vdd}
 .nodeset v(xdut.xcore.xw1.wake)=0    v(xdut.xcore.xw3.wake)=0
-.nodeset v(xdut.xcore.xw1.e)={vdd}   v(xdut.xcore.xw3.e)={vdd}
+
 * the sequencer's gates and rail detectors, awake (REQ low, every drive at
 * its awake rail); without them Newton failed at ss and sf at 27 C
 .nodeset v(xdut.xcore.xseq.reqb)={vdd}    v(xdut.xcore.xseq.reqi)=0

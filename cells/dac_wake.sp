@@ -1,22 +1,23 @@
 *------------------------------------------------------------------------------
 * dac_wake.sp  --  power-down ties and wake-up assist of a trim DAC
 *------------------------------------------------------------------------------
-.subckt dac_wake AVDD AVSS VBP NR VBD BON BONB params: replicas=16
+.subckt dac_wake AVDD AVSS VBP NR VBD VBC BON BONB params: replicas=16
 
 *------------------------------------------------------------------------------
 * Power-down ties
 *------------------------------------------------------------------------------
-* The reference mirror's diode to AVSS and the units' gate line to AVDD, so
-* that neither floats and every unit sits at Vsg = 0.
-XTN    NR    BONB  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
+* The units' gate line and the cascodes' line to AVDD, so that neither
+* floats and every unit and cascode sits at Vsg = 0. dac_ref ties NR.
 XTP    VBD   BON   AVDD  AVDD  sg13_hv_pmos  w=2u    l=0.45u
+XTC    VBC   BON   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
 
 *------------------------------------------------------------------------------
 * Window
 *------------------------------------------------------------------------------
-* The assist runs for about 100 us after the bias comes on. 5 nA from a
-* 1 um / 25 um copy of the bias diode charges 0.3 pF to the inverter's
-* threshold; the slow edge costs a crowbar current of tens of nA, once.
+* The assist's pull-down is let through for 300 to 400 us after the bias
+* comes on (tt, fast_hot). 5 nA from a 1 um / 25 um copy of the bias diode
+* charges 0.3 pF to the inverter's threshold; the slow edge costs a crowbar
+* current of tens of nA, once.
 XWC    WT    VBP   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=75u
 XWR    WT    BONB  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 XWK    WT    AVSS              cap_cmim      w=12u   l=12u
@@ -36,53 +37,53 @@ XWBN   WAKEB WAKE  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 *------------------------------------------------------------------------------
 * Assist
 *------------------------------------------------------------------------------
-* On 28 nA alone the units' 50 pF of gate would slew for 800 us and then
-* settle with C/gm = 60 us. A replica of the units (same device, same
-* current density) compares the gate line with the reference: while the
-* replica carries less than its share, the shortfall is mirrored 50 times
-* onto the line as a pull-down, which ends by itself as the line reaches its
-* level. It only ever pulls down, since the line starts from AVDD.
-XR     E     VBD   AVDD  AVDD  sg13_hv_pmos  w=20u   l=10u  m={replicas}
-* The replica's share, 7 nA, is a quarter of XMR's 28 nA, taken by XQP at
-* about a fifth of XMR's W/L. At a quarter of it the share came out
-* 20 % high at tt and the assist held the line 6 mV low, which then took
-* the reference's own 60 us time constant to recover. At 2u/45u the
-* largest-offset draw at tt stopped 1.8 mV high and woke in 227 us; 2u/43u
-* (5 % more share) woke it in 134 us. A small nMOS mirror turns the share
-* round in a few microseconds; through the reference's own mirror (NR,
-* 1 pF from AVSS on 28 nA) it took 30 us.
-* XQP's drain is switched, not its source or gate: a source switch swung
-* the channel under its 0.7 pF of gate, and a gate switch joined VBP to AVDD
-* for an instant, and either kicked VBP, and with it OUT by 1 mV, as the
-* window closed.
-XQP    QD    VBP   AVDD  AVDD  sg13_hv_pmos  w=2u    l=43u
-XQE    Q     WAKEB QD    AVDD  sg13_hv_pmos  w=1u    l=0.45u
-XQN    Q     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
-XS     E     Q     AVSS  AVSS  sg13_hv_nmos  w=2u    l=8u
+* On the reference alone the units' 50 pF of gate would slew for 800 us and
+* then settle with C/gm = 60 us. A replica of the units (same device, same
+* current density, cascoded as they are) compares the gate line with a
+* share of the reference: while the replica carries less than its share,
+* the shortfall is mirrored 50 times onto the line as a pull-down, which
+* ends by itself as the line reaches its level. It only ever pulls down,
+* since the line starts from AVDD.
+* The comparison stays on while awake and only the pull-down ends with the
+* window: a window that opened the share moved the replica's drain by 0.4 V,
+* and through the replica's gate overlap the line by 0.7 mV (OUT 1 mV).
+* Awake and settled it carries the replica's 7 nA.
+XR     ER    VBD   AVDD  AVDD  sg13_hv_pmos  w=20u   l=10u  m={replicas}
+* Its drain on E alone sat 50 mV under AVDD as the shortfall ended, where a
+* weak-inversion device at 85 C gives a fifth less, and the line stopped
+* 6 mV low.
+XRK    E     VBC   ER    AVDD  sg13_hv_pmos  w=0.5u  l=1u   m={replicas}
+* The share, a quarter of the reference's 28 nA, is taken by XS from the
+* reference diode NR, so it follows the reference over temperature as the
+* DACs' own copies do. XS is one 1 um finger of the DACs' 4-finger XMN2:
+* a 1 um device against a single 4 um one carried only 76 to 87 % of its
+* share (narrow-width Vt).
+XQE    E     BON   QS    AVSS  sg13_hv_nmos  w=1u    l=0.45u
+XS     QS    NR    AVSS  AVSS  sg13_hv_nmos  w=1u    l=60u
 * shortfall mirrored 10 times, then 5 times
 XP1    E     E     AVDD  AVDD  sg13_hv_pmos  w=1u    l=1u
 XP2    F     E     AVDD  AVDD  sg13_hv_pmos  w=1u    l=1u   m=10
 XN3    F     F     AVSS  AVSS  sg13_hv_nmos  w=1u    l=1u
-* The window switch sits under the mirror, so that its edges reach the
-* gate line only through XN4: beside the line, its charge at the window's
-* end moved OUT by 1 mV at slow_cold.
-XN4    VBD   F     AD    AVSS  sg13_hv_nmos  w=1u    l=1u   m=5
-XNE    AD    WAKE  AVSS  AVSS  sg13_hv_nmos  w=2u    l=0.45u
-* A bleed of about 2 nA turns the mirror off at once as the shortfall ends.
-* Without it the mirror's gate decayed for 100 us and pulled the line 1 mV
-* past its level.
-XBL    F     Q     AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=8u
-* Outside the window Q, F and AD are held at AVSS. Left to a diode at zero
-* current (Q, F) or between two off devices (AD), each sat at a leakage
-* level, and at slow_cold Newton could not find the operating point of the
-* whole macro on some mismatch draws (each op then fell back to a power-up
-* transient). With Q alone held, two draws of ten still failed; holding F
-* as well cured the one draw tried. XKA leaves no node of the cell to
-* leakage, but with it AD sits at AVSS in both states (XNE or XKA conducts),
-* so XNE no longer opens: the window now ends through XQE and XKF. XNE and
-* XKA could give way to a wire; that change moves every later device's
-* mismatch draw and was not made with this one.
-XKQ    Q     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
+XN4    VBD   F     AVSS  AVSS  sg13_hv_nmos  w=1u    l=1u   m=5
+* A bleed of about 2 nA (from the reference diode, so it follows the share)
+* turns the mirror off at once as the shortfall ends. Without it the
+* mirror's gate decayed for 100 us and pulled the line 1 mV past its
+* level; at 1 nA the line still passed its level by 1.4 mV at tt and took
+* 159 us to wake, against 104 us now (largest-offset draw, codes 0/0).
+XBL    F     NR    AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=50u
+
+*------------------------------------------------------------------------------
+* Assist ties
+*------------------------------------------------------------------------------
+* Powered down E goes to AVDD and QS to AVSS: left to a diode at zero
+* current or between two off devices, each sat at a leakage level, and at
+* slow_cold Newton could not find the operating point of the whole macro on
+* some mismatch draws.
+XKE    E     BON   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
+XKQ    QS    BONB  AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
+* Outside the window F is held at AVSS, which ends the pull-down. Always on,
+* the pull-down closed a loop of high gain around the line in every
+* operating point, and Newton failed on the extracted core at all three
+* corners.
 XKF    F     WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
-XKA    AD    WAKEB AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=0.45u
 .ends dac_wake

@@ -46,12 +46,16 @@ XDIF   A1OUT A2OUT INN3  INP3  OUT   VREF  AVSS  diff_res
 * A2 is left untrimmed: A1's DAC nulls the difference of the two input
 * offsets, and A3's DAC its own. A1's output reaches OUT inverted through
 * R2a, so its DAC's outputs are crossed: a higher code lowers OUT on both.
-XD1    AVDD  AVSS  VBP   TR1B  TR1A
+XD1    AVDD  AVSS  TR1B  TR1A
 +      T1H5  T1H4  T1H3  T1H2  T1H1  T1H0  T1L5  T1L4  T1L3  T1L2  T1L1  T1L0
-+      NR1   VBD1  trim_dac6
-XD3    AVDD  AVSS  VBP   TR3A  TR3B
++      NR    VBD1  VBC1  trim_dac6
+XD3    AVDD  AVSS  TR3A  TR3B
 +      T3H4  T3H3  T3H2  T3H1  T3H0  T3L4  T3L3  T3L2  T3L1  T3L0
-+      NR3   VBD3  trim_dac5
++      NR    VBD3  VBC3  trim_dac5
+* One reference for both DACs: a replica of the input pair whose
+* differential current tracks gm1, so that both steps at the op-amps'
+* inputs hold over temperature.
+XREF   AVDD  AVSS  VBP   NR    BONB  dac_ref
 
 *------------------------------------------------------------------------------
 * Power-down
@@ -71,8 +75,8 @@ XTG7   AVDD  AVSS  G7L   CLP   G7E   G7EB  tap_gate
 XTG10  AVDD  AVSS  G10L  CLP   G10E  G10EB tap_gate
 
 * DAC ties and wake-up assists, the replica being 16 and 8 units
-XW1    AVDD  AVSS  VBP   NR1   VBD1  BON   BONB  dac_wake  replicas=16
-XW3    AVDD  AVSS  VBP   NR3   VBD3  BON   BONB  dac_wake  replicas=8
+XW1    AVDD  AVSS  VBP   NR    VBD1  VBC1  BON   BONB  dac_wake  replicas=16
+XW3    AVDD  AVSS  VBP   NR    VBD3  VBC3  BON   BONB  dac_wake  replicas=8
 
 *------------------------------------------------------------------------------
 * Level shifters

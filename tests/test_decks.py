@@ -26,9 +26,10 @@ VDD, DVDD = 3.3, 1.2
 
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/", re.IGNORECASE)
 
-# The ideal cores have none of the transistor nodes that nodeset.inc starts
-# Newton from, and ngspice stops on a nodeset of a missing node.
-START_INCLUDE = re.compile(r"^\s*\.include\s+nodeset\.inc", re.IGNORECASE)
+# The ideal cores have none of the transistor nodes that nodeset.inc (or a
+# block deck's own nodesets on the levels of levels.inc) starts Newton from,
+# and ngspice stops on a nodeset of a missing node.
+START_INCLUDE = re.compile(r"^\s*(\.include\s+(nodeset|levels)\.inc|\.nodeset\b)", re.IGNORECASE)
 
 # what voids a run: an ngspice error line or a failed measure
 VOID = re.compile(r"^\s*error\b|^\s*meas\b.*\bfailed!?\s*$|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)

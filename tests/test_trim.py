@@ -233,7 +233,17 @@ def test_drift_bench_trims_at_27_and_keeps_worst(shifts, end):
         part.d = part.base + shift
         offsets[temperature] = truth(part, 10, c1, c3) / 10
     assert abs(offsets[end]) > abs(offsets[-40 if end == 85 else 85]) + 100e-6
-    assert figures == [("offset_worst_uv", pytest.approx(offsets[end] * 1e6))]
+    trimmed = part.log[4][3] / 10
+    slopes = {temperature: (value - trimmed) / (temperature - 27) for temperature, value in offsets.items()}
+    steeper = max(slopes.values(), key=abs)
+    assert figures == [("offset_worst_uv", pytest.approx(offsets[end] * 1e6)),
+                       ("drift_uv_per_c", pytest.approx(steeper * 1e6))]
+
+
+@pytest.mark.parametrize("trimmed, offsets, slope", [(10e-6, (-124e-6, 68e-6), 2e-6),
+                                                     (0.0, (67e-6, -116e-6), -2e-6)])
+def test_worst_drift_is_the_steeper_end(trimmed, offsets, slope):
+    assert bench.worst_drift(trimmed, offsets) == pytest.approx(slope)
 
 
 #------------------------------------------------------------------------------
@@ -303,8 +313,10 @@ def test_main_prints_only_figures(monkeypatch, tmp_path, capsys):
     assert bench.main(["drift"]) == 0
     printed = capsys.readouterr().out.splitlines()
     figures = [line for line in printed if FIGURE_LINE.match(line)]
-    assert len(figures) == 1 and figures[0].startswith("offset_worst_uv = ")
-    float(figures[0].split("=")[1])
+    assert len(figures) == 2 and figures[0].startswith("offset_worst_uv = ")
+    assert figures[1].startswith("drift_uv_per_c = ")
+    for line in figures:
+        float(line.split("=")[1])
     assert all(line.startswith("# ") for line in printed if line not in figures)
 
 

@@ -25,6 +25,13 @@ def worst_offset(offsets):
     return max(offsets, key=abs)
 
 
+def worst_drift(trimmed, offsets):
+    """The steeper change of offset from its value at the trim temperature, per C, sign kept."""
+    slopes = [(value - trimmed) / (temperature - TRIM_TEMPERATURE)
+              for temperature, value in zip(DRIFT_TEMPERATURES, offsets)]
+    return max(slopes, key=abs)
+
+
 def notes(instrument):
     """What the instrument noted on its readings, such as one taken from a power-up transient."""
     return list(getattr(instrument, "notes", []))
@@ -58,7 +65,9 @@ def drift(instrument):
         label = f"drift reading at {temperature} C (gain {procedure.TRIM_GAIN}, c1 {result.c1}, c3 {result.c3})"
         offsets.append(_measure(instrument, label, procedure.TRIM_GAIN, result.c1, result.c3) / procedure.TRIM_GAIN)
         comments.append(f"offset at input at {temperature} C {offsets[-1] * 1e6:+.2f} uV")
-    return [("offset_worst_uv", worst_offset(offsets) * 1e6)], comments + notes(instrument)
+    figures = [("offset_worst_uv",  worst_offset(offsets) * 1e6),
+               ("drift_uv_per_c",   worst_drift(result.trimmed, offsets) * 1e6)]
+    return figures, comments + notes(instrument)
 
 
 def cmrr_db(gain, common_step, output_step):

@@ -6,6 +6,7 @@
 .include ../../cells/opamp.sp
 .include ../../cells/trim_dac6.sp
 .include ../../cells/trim_dac5.sp
+.include ../../cells/dac_ref.sp
 .include ../../cells/ls_up.sp
 .include ../../cells/gain_string.sp
 .include ../../cells/diff_res.sp

@@ -58,12 +58,13 @@ BT     T     0     V = v(AVDD) * (abs(v(SEL) - point) < 0.5 ? 1 - mid : mid)
 BB     TB    0     V = v(AVDD) - v(T)
 .ends steer
 
-XD1    AVDD  0     VBP   TR1B  TR1A
+XD1    AVDD  0     TR1B  TR1A
 +      T15   T14   T13   T12   T11   T10   B15   B14   B13   B12   B11   B10
-+      NR1   VBD1  trim_dac6
-XD3    AVDD  0     VBP   TR3A  TR3B
++      NR    VBD1  VBC1  trim_dac6
+XD3    AVDD  0     TR3A  TR3B
 +      T34   T33   T32   T31   T30   B34   B33   B32   B31   B30
-+      NR3   VBD3  trim_dac5
++      NR    VBD3  VBC3  trim_dac5
+XREF   AVDD  0     VBP   NR    0     dac_ref
 
 XP10   AVDD  SEL   T10   B10   steer  mid=0  point=2
 XP11   AVDD  SEL   T11   B11   steer  mid=0  point=3

@@ -2,10 +2,10 @@
 * ideal_trim_dac6.sp  --  ideal steered-current trim DAC and bias
 *------------------------------------------------------------------------------
 * Bit k sources ideal_weightK units of ideal_unit (A) from AVDD into TRB
-* when T[k] is above TB[k], else into TRA. VBP is left to the bias cell,
-* so the supply carries the bit currents alone.
-.subckt trim_dac6 AVDD AVSS VBP TRA TRB
-+ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 NR VBD
+* when T[k] is above TB[k], else into TRA. NR, VBD and VBC are left
+* open, so the supply carries the bit currents alone.
+.subckt trim_dac6 AVDD AVSS TRA TRB
++ T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 NR VBD VBC
 
 * steered bits
 BB5    AVDD  TRB   I = {ideal_unit*ideal_weight5} * 0.5*(1 + tanh(20*(v(T5) - v(TB5))))
@@ -21,6 +21,14 @@ BA1    AVDD  TRA   I = {ideal_unit*ideal_weight1} * 0.5*(1 - tanh(20*(v(T1) - v(
 BB0    AVDD  TRB   I = {ideal_unit*ideal_weight0} * 0.5*(1 + tanh(20*(v(T0) - v(TB0))))
 BA0    AVDD  TRA   I = {ideal_unit*ideal_weight0} * 0.5*(1 - tanh(20*(v(T0) - v(TB0))))
 .ends trim_dac6
+
+*------------------------------------------------------------------------------
+* Reference
+*------------------------------------------------------------------------------
+* NR held by a resistor alone; the ideal DAC does not read it.
+.subckt dac_ref AVDD AVSS VBP NR BONB
+RNR    NR    AVSS  1meg
+.ends dac_ref
 
 *------------------------------------------------------------------------------
 * Bias

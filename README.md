@@ -29,8 +29,9 @@ OUT - VREF = G (INP - INN), G = 280 / (units between the two closed taps).
 | cell | file | function | view in the runs |
 |---|---|---|---|
 | opamp | cells/opamp.sp, layout/opamp.py | two-stage Miller op-amp, self-cascoded pMOS pair, weak-inversion stage two, Cc 2.0 pF and an rppd nulling resistor, input switches and power-down clamps; A1, A2, A3 | extracted layout |
-| trim_dac6 | cells/trim_dac6.sp, layout/trim_dac6.py | A1's 6-bit weak-inversion unit DAC, steering into A1's load | extracted layout |
-| trim_dac5 | cells/trim_dac5.sp | A3's 5-bit DAC, same scheme | schematic |
+| trim_dac6 | cells/trim_dac6.sp, layout/trim_dac6.py | A1's 6-bit weak-inversion unit DAC with cascoded units, steering into A1's load | extracted layout |
+| trim_dac5 | cells/trim_dac5.sp, layout/trim_dac5.py | A3's 5-bit DAC, same scheme | extracted layout |
+| dac_ref | cells/dac_ref.sp, layout/dac_ref.py | both DACs' reference: a quarter-size replica of the input pair with 19 mV of rppd across its gates, so each step at its op-amp's input holds over temperature | extracted layout |
 | gain_string | cells/gain_string.sp | 280 rhigh units with Kelvin taps and 1.0 pF common-mode bypass (written by cells/gain_string.py) | schematic |
 | diff_res | cells/diff_res.sp | R2a, R3a, R2b, R3b of 2 MOhm as eight units each, Cf3 | schematic |
 | bias | cells/bias.sp | pMOS diode on IBIAS giving VBP, with a filter and the power-down switches | schematic |
@@ -97,7 +98,8 @@ load and DAC reference nodes tied to rails), then the input switches and the gai
 clamps take both pair gates, the pair's inner nodes and the tail (with the pair's n-well) to AVDD;
 leaving, the clamps release, the switches close, then the bias returns. Each trim DAC's gate line, at AVDD
 while powered down, is brought back by an assist (dac_wake) that pulls it down by 50 times the shortfall
-of a replica of its units for some 300 us after the bias returns, and is off in both steady states.
+of a cascoded replica of its units against a quarter of the reference, taken from the reference diode.
+The assist stays on while awake, where the replica meets its share and the mirror is held off by a bleed.
 While the clamps are on, FB1 and FB2, which every open tap and input switch would leave floating, are
 tied by a transmission gate each to INN and INP, their op-amps' other inputs.
 

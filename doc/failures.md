@@ -389,3 +389,57 @@ a timestep too small at IBIAS, where the reset powers the macro down and IBIAS's
 its operating point was the same within 10 uV as the run that passed. pd_overlap had stopped in the
 same place at trtol 7 and runs at 1. Fix: func runs at xtrtol 3, which passes it in 528 s against
 676 s at 1 (run at fast_hot through ngspice on the same deck).
+
+## 44. A trim step that followed absolute temperature
+Each DAC steered a fixed copy of IBIAS, so its correction at the op-amp's input, I / gm1, rose as
+absolute temperature: A1's step was 118.8 uV at slow_cold and 192.5 uV at fast_hot against 151 uV at tt
+(design review DR27). Fix: dac_ref, a quarter-size replica of the input pair whose differential current
+for 19 mV across its gates is the DACs' reference, so the step is that voltage times a fixed gm ratio.
+Two causes of drift were found on the way (a deck of the bias, one op-amp as a follower and the DAC
+units, ngspice at ss, tt and ff and -40, 27 and 85 C, outside the project):
+- The resistor's current came from a 4u/18u copy of the 10u/2.5u bias diode, and the ratio of the two
+  moved 9 % from -40 to 85 C. The copy now has the diode's length (2.5u/2.5u).
+- At ff and 85 C each unit leaked some 50 pA from its 20 um drain at the load node's 0.7 V (GIDL), which
+  added 9 % to the step there. Each bit now has a cascode (0.5u/1u a unit) that holds the units' drains
+  at the diode's own Vsd; the step then varied under 1.1 % at every process.
+The resistor is rppd, whose TC1 of +170 ppm/K the kit's model does apply (a resistor alone at -40, 27
+and 85 C moved -0.96 % and +1.12 %).
+
+## 45. dac_tc's operating points at ss and 27 C
+The first dac_tc, with starting values for the reference's gates, tail and diode alone, went by gmin
+stepping at ss, 3.0 V and 27 C on half the draws. The replica's inner nodes and B's diode, and then each
+unit's drain between unit and cascode (one draw in ten still), take starting values now, in dac_tc,
+dac and nodeset.inc. The wake-up assists, in turn, take none: with the replica's drain set near AVDD and
+the mirror's gate at AVSS, Newton on the extracted core failed at tt and fell to gmin stepping.
+
+## 46. A wake-up assist that stopped off the line's level
+With the new reference, the wake bench at fast_hot took 297 us on its largest-offset draw (codes 0/0):
+the assist left the gate line 6 mV low, which the line's own 90 us time constant then had to undo. Runs
+of the wake bench's deck at tt, slow_cold and fast_hot on that draw (ngspice, outside the project) found
+four causes, fixed in turn:
+- The share came from VBP, a fixed current, while the reference now follows 1/T. It is taken from the
+  reference diode NR.
+- A 1 um wide quarter copy of the 4 um mirror carried 76 to 87 % of its share (narrow-width Vt, over
+  process and temperature). Every NR mirror is now made of 1 um fingers, so the share is exact. A
+  4u/235u share was exact too, but its 940 um2 of gate slowed NR's rise at the wake-up by some 80 us.
+- The replica's drain sat on E, 50 mV under AVDD as the shortfall ended, where a weak-inversion device
+  at 85 C gives a fifth less: the replica is cascoded as the units are.
+- The window that ended the assist after 300 to 400 us disconnected the share, which moved the
+  cascoded replica's drain by 0.4 V, and through its gate overlap the line by 0.7 mV, 1 mV at OUT
+  (365.9 us at tt). The comparison now stays on while awake and the window only ends the pull-down.
+  With the pull-down on as well, the loop around the line stopped Newton on the extracted core at
+  all three corners.
+A share 2 % larger, to offset the bleed's dead zone, held the line low while the assist ran. Last, the
+assist still carried the line 1.4 mV past its level at tt (159 us); a bleed of 2 nA in place of 1 nA
+turns the mirror off sooner, and the draw woke in 104 us at tt and 114 us at fast_hot (the wake deck
+with schematic DACs and the assist always on). With the extracted DACs and the window as it now is, the
+wake bench's largest-offset draw wakes in 148 us at tt and 128 us at fast_hot (signoff sim), the line
+still 2 mV past its level at tt.
+
+## 47. The offset's own drift after a flat trim step
+With both steps flat to 2.8 % over temperature, the trimmed offset still moved up to 173 uV at -40 C (drift,
+tt, sample 6), past the goal of 150 uV. The untrimmed offsets of that draw, read at -40, 27 and 85 C
+(instrument of trim/instrument.py, outside the project), show why: A2's offset less A1's moved from
+124 to 243 to 317 uV and A3's grew from 843 to 909 to 951 uV, while A1's step stayed at 149.6 to
+150.5 uV a code. The part's own offset drifts, faster than absolute temperature, and a trim at one
+temperature cannot follow it. The goal stays open in signoff/pending with its figure.
