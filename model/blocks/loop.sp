@@ -106,6 +106,20 @@ XLSL   LSD   LSLA  0     0     LSL   LSLB  ls_up
 .nodeset v(vbp)={vdd - vsg_bias}
 .nodeset v(fb1)={vdd/2}   v(fb2)={vdd/2}   v(out)={vdd/2}
 .nodeset v(inn3)={vdd/2}  v(inp3)={vdd/2}
+* the DACs and their reference as in benches/dac_tc.sp; without them some
+* tt draws of the model bench went by gmin stepping
+.nodeset v(nr)={vgs_dac}
+.nodeset v(vbd1)={vdd - vsg_dac}           v(vbd3)={vdd - vsg_dac - 0.028}
+.nodeset v(vbc1)={vdd - vsg_dac - vsg_casc}
+.nodeset v(vbc3)={vdd - vsg_dac - 0.028 - vsg_casc - 0.040}
+.nodeset v(xd1.u5)={vdd - vsg_dac}  v(xd1.u4)={vdd - vsg_dac}  v(xd1.u3)={vdd - vsg_dac}
+.nodeset v(xd1.u2)={vdd - vsg_dac}  v(xd1.u1)={vdd - vsg_dac}  v(xd1.u0)={vdd - vsg_dac}
+.nodeset v(xd3.u4)={vdd - vsg_dac - 0.028}  v(xd3.u3)={vdd - vsg_dac - 0.028}
+.nodeset v(xd3.u2)={vdd - vsg_dac - 0.028}  v(xd3.u1)={vdd - vsg_dac - 0.028}
+.nodeset v(xd3.u0)={vdd - vsg_dac - 0.028}
+.nodeset v(xref.ga)={vgs_ref}   v(xref.gb)={vgs_ref + 0.019}   v(xref.rt)={vgs_ref + vsg_pair}
+.nodeset v(xref.sa)={vgs_ref + vsg_pair - 0.065}   v(xref.sb)={vgs_ref + vsg_pair - 0.065}
+.nodeset v(xref.db)={vgs_dac + 0.05}
 * each shifter at its input's level; left out, some draws fell back to gmin
 * stepping
 .nodeset v(lsh)={vdd}     v(lshb)=0        v(lsl)=0         v(lslb)={vdd}
