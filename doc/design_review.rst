@@ -14,7 +14,7 @@ reading, R1 to R3. A review of the power-down mode and of the cost of CI found D
 below keeps each finding with its
 failing case, its severity, the fix that went into the design (or the reason for none) and the test or
 run that would fail if it came back. Figures come from ``signoff run signoff/kakia.toml`` with the
-op-amp and trim_dac6 extracted from their layouts, unless a row says otherwise.
+op-amp, both trim DACs and their reference extracted from their layouts, unless a row says otherwise.
 
 2. Findings
 -----------
@@ -237,9 +237,18 @@ The findings are listed by number.
      - A DAC reference linear in temperature leaves a parabolic trim step, -4.5 % at both ends at best,
        and misses +-5 % at ss and ff.
      - high
-     - Not built yet: a reference that tracks gm1 by construction (a replica of the input pair with a
-       fixed voltage across its gates). Listed in signoff/pending with the stretch row offset_drift.
-     - signoff/pending
+     - Built: dac_ref, a quarter-size replica of the input pair (same devices, lengths and current
+       density, wells on its tail) with 19 mV across its gates from a copy of IBIAS in 150 kOhm of rppd,
+       whose TC1 of +170 ppm/K the kit's model applies (checked on the resistor alone). Its differential
+       current feeds both DACs, whose units are now cascoded: at ff and 85 C the units' drain leakage had
+       added 9 % to the step (doc/failures.md, item 44). Each step at its op-amp's input moves at most
+       2.83 % from its 27 C value at -40 and 85 C over ten draws at each corner (CI run of commit 9f4fa59), 2.96 % at
+       the five crossings (doc/crossings.md), against some 20 % before. The trimmed offset at -40 and
+       85 C stays within 172.1 uV (stretch row of +-300 uV met at every sample); the goal of
+       +-150 uV is missed on the op-amps' own offset drift and stays in signoff/pending (item 47). The
+       extra supply current is 0.23 (9.98 uA at tt) uA.
+     - dac_tc bench, row dac_step_drift (and dac_step_drift_drawn in signoff/dac_ref.toml); fault
+       ref_resistor_rhigh (the gate-step resistor in rhigh) caught by dac_step_drift
    * - DR28
      - The model is right only at gain 10, at rest and in the linear range (bandwidth up to 3 times high,
        gain-2 noise 1.7 times low, no swing limit).
@@ -299,9 +308,14 @@ The findings are listed by number.
      - The wake-up takes 262 to 280 us at the three hot crossings, past its 200 us, on the
        largest-offset draw at the code ends.
      - medium
-     - Not built yet: a DAC reference of shorter time constant, with the temperature-flat step of
-       DR27. Listed in signoff/pending.
-     - signoff/pending (crossing_wake_hot)
+     - With the new reference the assist takes its share from the reference diode through a 1 um
+       finger of the 1 um-fingered NR mirrors (a 1 um copy of a 4 um device carried 76 to 87 % of its
+       share), its replica is cascoded as the units are, its comparison stays on while awake so that
+       the window's end no longer moves the line, and a bleed of 2 nA turns its mirror off sooner
+       (doc/failures.md, item 46). The wake-up takes 127.5 to 148.4 us at the three corners (CI run of
+       commit 9f4fa59) and {CROSS} at the five crossings (doc/crossings.md, commit fbdadc7). The goal
+       of 100 us stays open in signoff/pending.
+     - wake bench, row wake over the corners; crossings (wake)
    * - DR33
      - FB1 and FB2 float in power-down, with every tap and both input switches open: 1.44 to 1.90 V on
        leakage. Held at a rail through the power-down they were still 0.24 to 0.29 V off when the bias

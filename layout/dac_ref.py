@@ -3,12 +3,17 @@
 #------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [str(TECH / "python"), str(TECH / "python/pycell4klayout-api/source/python")]
 
 import klayout.db as db
+# The kit's PCell library writes and deletes a fixed file in the temporary
+# folder as it loads, so two scripts loading at once (planted faults build
+# in parallel) broke each other: each script takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycell")
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -3,12 +3,17 @@
 #------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 
 PDK_KLAYOUT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", PDK_KLAYOUT)
 sys.path += [PDK_KLAYOUT + "/python", PDK_KLAYOUT + "/python/pycell4klayout-api/source/python"]
 
 import klayout.db as db
+# The kit's PCell library writes and deletes a fixed file in the temporary
+# folder as it loads, so two scripts loading at once (planted faults build
+# in parallel) broke each other: each script takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycell")
 import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
 
 OUTPUT = "build/gds/trim_dac5.gds"

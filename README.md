@@ -65,10 +65,10 @@ fallback reaches is taken from the end of a 4 ms power-up transient with every p
 
 ## 3. Layout
 
-The op-amp, drawn once and used as A1, A2 and A3, and A1's trim DAC are drawn by short klayout.db scripts
-with the kit's PCells (`make layout` writes build/gds/; no GDS is committed). Their pictures,
-doc/layout_opamp.png and doc/layout_trim_dac6.png, are written from the GDS by doc/layout_png.py
-(`make pictures`).
+The op-amp, drawn once and used as A1, A2 and A3, both trim DACs and their reference are drawn by short
+klayout.db scripts with the kit's PCells (`make layout` writes build/gds/; no GDS is committed). Their
+pictures, doc/layout_opamp.png, doc/layout_trim_dac6.png, doc/layout_trim_dac5.png and
+doc/layout_dac_ref.png, are written from the GDS by doc/layout_png.py (`make pictures`).
 
 - opamp: both halves of the self-cascoded pair split into four segments each, cross-coupled (B A A B over
   A B B A) with dummies at every row end, in one n-well tied to TAIL; the mirror stacks interdigitated with
@@ -78,16 +78,25 @@ doc/layout_opamp.png and doc/layout_trim_dac6.png, are written from the GDS by d
   so that the pair's common centroid stays where it was: the input switches' nMOS and the load ties at
   the bottom of the nMOS ring, the switches' pMOS and the clamps in the AVDD well below XM7, which has a
   tie strip below and above its two rows. 155 x 162 um.
-- trim_dac6: the 64 units of the reference diode and the 63 units of the bits in one 16 x 8 array of
+- trim_dac6: the 64 units of the units' diode and the 63 units of the bits in one 16 x 8 array of
   equal 20 um / 10 um devices, each bit's units placed symmetrically about the array's centre (the diode on
-  a checkerboard), one filler unit and a ring of dummy units; the reference mirror and the twelve steering
-  switches below the array.
+  a checkerboard), one filler unit and a ring of dummy units; a row of cascodes (one 0.5 um / 1 um finger a
+  unit) in the array's well, the twelve steering switches each under its bit's cascode, and XMN2 as four
+  1 um fingers along the bottom edge. 242 x 269 um.
+- trim_dac5: the same scheme with an 8 x 8 array (32 diode units, 31 bit units and one filler) in a ring
+  of dummies. 242 x 167 um.
+- dac_ref: the replica pair drawn as the op-amp draws its pair, in cross-coupled segments with dummies in
+  one n-well on its tail; the tail and the resistor's current copy side by side with dummies; the rppd
+  resistor as four straight pieces; the difference mirror and the four 1 um fingers of the reference
+  diode upright in one ring of substrate ties. 92 x 91 um.
 
-Each drawn cell has its own configuration of kind analog (signoff/opamp.toml, signoff/trim_dac6.toml):
-the kit's KLayout DRC deck, LVS by Magic and netgen, and one row simulated on the extracted cell alone.
-Every bench of the whole amplifier in signoff/kakia.toml simulates both extracted netlists. The project's
-own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on both GDS files as the
-rules bench.
+Each drawn cell has its own configuration of kind analog (signoff/opamp.toml, signoff/trim_dac6.toml,
+signoff/trim_dac5.toml, signoff/dac_ref.toml): the kit's KLayout DRC deck, LVS by Magic and netgen, and
+one row simulated on the extracted cell alone (dac_ref's is the step's drift over temperature). Every
+bench of the whole amplifier in signoff/kakia.toml simulates all four extracted netlists. The project's
+own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on every GDS file as the
+rules bench. The four scripts repeat their primitives (layers, rectangles, vias, PCell placement); moving
+them into one small module is left to the drawing of the whole macro.
 
 ## 4. Power-down
 
@@ -210,8 +219,8 @@ its 200 us.
 | command | what it does |
 |---|---|
 | `make` | draws the layouts, then runs every bench of the whole amplifier at tt and prints its rows |
-| `make layout` | writes build/gds/opamp.gds and build/gds/trim_dac6.gds from layout/ |
-| `make pictures` | writes doc/layout_opamp.png and doc/layout_trim_dac6.png from the GDS |
+| `make layout` | writes build/gds/opamp.gds, trim_dac6.gds, trim_dac5.gds and dac_ref.gds from layout/ |
+| `make pictures` | writes the four layout pictures in doc/ from the GDS |
 | `make test` | the tests (pytest), the generated-netlist check, the layouts and `signoff run` on every configuration in signoff/, whole |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md |
 | `make logic`, `make flow` | the control logic's testbench; its ORFS flow and timing |
@@ -279,13 +288,15 @@ follow; they are the same in the three runs above.
 The project needs the sign-off command `signoff` (installed on this machine as /usr/local/bin/signoff),
 which runs the benches at every corner and sample and holds each figure to the specification's locked
 limits in signoff/kakia.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Four configurations are run:
+While rows stand in signoff/pending the run ends with SIGNOFF OPEN. Six configurations are run:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/kakia.toml | models | every row of the specification and the project's own rows, on the whole amplifier with the extracted op-amp and trim_dac6 |
+| signoff/kakia.toml | models | every row of the specification and the project's own rows, on the whole amplifier with the extracted op-amp, trim DACs and reference |
 | signoff/opamp.toml | analog | DRC, LVS and extraction of the op-amp; open-loop gain at rest of the extracted cell |
 | signoff/trim_dac6.toml | analog | DRC, LVS and extraction of trim_dac6; its worst DNL over ten samples |
+| signoff/trim_dac5.toml | analog | DRC, LVS and extraction of trim_dac5; its worst DNL over ten samples |
+| signoff/dac_ref.toml | analog | DRC, LVS and extraction of dac_ref; the trim steps' drift over temperature with it extracted |
 | signoff/kakia_hot.toml | models | the bandwidth at the two crossings hot with wcs passives, where the first cut missed it |
 
 ## 9. Repository

@@ -185,10 +185,13 @@ Trimmed offset over the model's mismatch draws at each corner (doc/yield.md):
 
 ![yield](curve_yield.png)
 
-The drawn op-amp (143 x 141 um), used as A1, A2 and A3, and A1's trim DAC (238 x 273 um):
+The drawn op-amp (155 x 162 um), used as A1, A2 and A3, A1's and A3's trim DACs (242 x 269 and 242 x
+167 um) and their reference (92 x 91 um):
 
 ![opamp](layout_opamp.png)
 ![trim_dac6](layout_trim_dac6.png)
+![trim_dac5](layout_trim_dac5.png)
+![dac_ref](layout_dac_ref.png)
 
 ## 7. Offset trim
 
@@ -215,11 +218,22 @@ package holds it (trim/procedure.py) with its instruments: the transistors throu
 a fake part for the tests. Each reading is a DC value of OUT, so the test time is five settlings and
 five conversions of the tester; the settling after a code change was not simulated.
 
-A large code drifts with temperature, because the DAC's current does not track gm1. The stretch row of
-the specification, +-300 uV from -40 to 85 C after a trim at 27 C, is met in the run of section 5 (worst
--213.8 uV, fast_hot sample 1), but an earlier run on other mismatch draws missed it on 5 of 30 samples
-(+362.1 uV, commit 155d036): the margin rests on the draws, not on the design, until the DAC reference
-tracks gm1 (section 12).
+Both DACs take their reference from dac_ref, a quarter-size replica of the input pair (the same devices
+at the same current density) with 19 mV across its gates, made by a copy of IBIAS in 150 kOhm of rppd.
+Its differential current is gm times that voltage, so each step at its op-amp's input is the voltage
+times a fixed ratio of transconductances, and holds over temperature to rppd's +170 ppm/K and the
+replica's curvature. The DACs' units are cascoded, so that their drains leak nothing at 85 C. The dac_tc
+bench runs each op-amp as a follower with its DAC at both code ends at -40, 27 and 85 C: each step stays
+within 2.83 % of its 27 C value over ten draws at each corner's process (row dac_step_drift, +-5 %), and
+within 2.96 % at the five crossings (doc/crossings.md). The steps still follow the rppd corner and the
+replica's mismatch from part to part, which the procedure measures (A1) or tolerates (A3, 0.5 to 1.5
+times nominal).
+
+After a trim at 27 C the offset at -40 and 85 C stays within 172.1 uV (the stretch row, +-300 uV, is
+met at every sample), and it moves by at most 1.66 uV/C. What remains is the drift of the op-amps' own
+offsets: on the worst draw A2's offset less A1's moves from 124 to 243 to 317 uV over -40, 27 and 85 C
+while A1's step stays within 1 % (doc/failures.md, item 47). A trim at one temperature cannot follow it,
+and the goal of +-150 uV stays open (section 12).
 
 ## 8. Power-down
 
@@ -240,8 +254,9 @@ carries current, whatever VREF is.
 
 On waking, each trim DAC's gate line, which sits at AVDD while powered down, must come back to within
 0.7 mV of its level, which on the reference's own 28 nA took about 1 ms. An assist in each DAC (dac_wake)
-compares the line with a replica of the units and pulls it down by 50 times the replica's shortfall for
-some 300 us after the bias returns, and is off in both steady states. While the clamps are on, FB1 and
+compares a cascoded replica of the units with a quarter of the reference, taken from the reference
+diode, and pulls the line down by 50 times the replica's shortfall. The comparison stays on while awake,
+and the pull-down is let through for 300 to 400 us after the bias returns. While the clamps are on, FB1 and
 FB2, which every open tap and input switch would leave floating, are tied by a transmission gate each to
 INN and INP, their op-amps' other inputs, so that the feedback nodes wake at their level.
 
@@ -338,17 +353,28 @@ at every corner (row gain_change_taps).
 
 ## 11. Layout
 
-A1, A2 and A3 are one drawn op-amp cell, and A1's trim DAC is drawn. The op-amp's pair is split into
-cross-coupled segments with dummies in its own n-well, its mirror is interdigitated, and a strip of
-substrate ties crosses the middle of its nMOS block. The power-down devices sit in two rows beside the
-pair, mirrored about the cell's axis so that the pair's common centroid stays where it was: the input
-switches' nMOS and the load ties below the mirror, and the switches' pMOS and the clamps in the AVDD well
-below XM7. The cell is 155 x 162 um. The DAC is a 16 x 8 common-centroid array of equal
-units with a ring of dummies. Both are clean in the kit's DRC and match their schematics in LVS, and every
-figure marked "extracted core" in section 5 simulates their extracted netlists. The top level, the string,
-the difference resistors, A3's DAC, the bias, the level shifters, the power-down shifter and sequencer,
-the tap gates and the DAC wake-up assists are not drawn yet; the routes between blocks carry estimated
-wire loads.
+A1, A2 and A3 are one drawn op-amp cell, and both trim DACs and their reference are drawn. The op-amp's
+pair is split into cross-coupled segments with dummies in its own n-well, its mirror is interdigitated,
+and a strip of substrate ties crosses the middle of its nMOS block. The power-down devices sit in two
+rows beside the pair, mirrored about the cell's axis so that the pair's common centroid stays where it
+was: the input switches' nMOS and the load ties below the mirror, and the switches' pMOS and the clamps
+in the AVDD well below XM7. Each DAC is a common-centroid array of equal units (16 x 8 for A1's, 8 x 8
+for A3's) with a ring of dummies, the units' diode on the checkerboard, and a row of cascodes, the
+steering switches and the 1 um fingers of the reference mirror below it. The reference draws its replica
+pair as the op-amp draws its pair. The cells are clean in the kit's DRC and match their schematics in
+LVS, and every figure marked "extracted core" in section 5 simulates their extracted netlists. The sizes
+follow.
+
+| cell | size |
+|---|---|
+| opamp (A1, A2, A3) | 155 x 162 um |
+| trim_dac6 | 242 x 269 um |
+| trim_dac5 | 242 x 167 um |
+| dac_ref | 92 x 91 um |
+
+The top level, the string, the difference resistors, the bias, the level shifters, the power-down
+shifter and sequencer, the tap gates and the DAC wake-up assists are not drawn yet; the routes between
+blocks carry estimated wire loads.
 
 ## 12. Not built yet and figures not met
 
