@@ -313,8 +313,11 @@ The findings are listed by number.
        share), its replica is cascoded as the units are, its comparison stays on while awake so that
        the window's end no longer moves the line, and a bleed of 2 nA turns its mirror off sooner
        (doc/failures.md, item 46). The wake-up takes 127.5 to 148.4 us at the three corners (CI run of
-       commit 9f4fa59) and {CROSS} at the five crossings (doc/crossings.md, commit fbdadc7). The goal
-       of 100 us stays open in signoff/pending.
+       commit 9f4fa59). At the five crossings the largest-offset draw woke at codes 0/0 in 84.8 to
+       140.2 us (crossings/run.py --only wake on commit fbdadc7, 262 to 280 us before at the hot
+       crossings); its runs at codes 63/31 did not finish within the sign-off command's 30 minutes on a
+       machine shared with CI, so crossing_wake_hot stays in signoff/pending until both ends are rerun.
+       The goal of 100 us stays open there too.
      - wake bench, row wake over the corners; crossings (wake)
    * - DR33
      - FB1 and FB2 float in power-down, with every tap and both input switches open: 1.44 to 1.90 V on

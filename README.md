@@ -108,7 +108,8 @@ clamps take both pair gates, the pair's inner nodes and the tail (with the pair'
 leaving, the clamps release, the switches close, then the bias returns. Each trim DAC's gate line, at AVDD
 while powered down, is brought back by an assist (dac_wake) that pulls it down by 50 times the shortfall
 of a cascoded replica of its units against a quarter of the reference, taken from the reference diode.
-The assist stays on while awake, where the replica meets its share and the mirror is held off by a bleed.
+The comparison stays on while awake; the pull-down is let through for 300 to 400 us after the bias
+returns.
 While the clamps are on, FB1 and FB2, which every open tap and input switch would leave floating, are
 tied by a transmission gate each to INN and INP, their op-amps' other inputs.
 
@@ -149,70 +150,79 @@ writes doc/yield.md. The datasheet gives both in full.
 The table gives each row of the specification and of the design review with its worst figure over the
 corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives), and ten fixed mismatch seeds where a row has them. Every figure comes from `signoff run` inside
-`.ci/run` on a clean clone of commit 060ce83, 2026-12-26, whose whole-amplifier configuration ended SIGNOFF
-OPEN: every row is met and the one item open is the wake-up's goal, listed in signoff/pending; the other
-three configurations ended SIGNOFF PASS. Source "extracted core" means the whole amplifier with A1, A2,
-A3 and trim_dac6 extracted from their layouts and the other cells as schematics; "extracted cell" means
-the drawn cell alone. The datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the
+`.ci/run` on a clean clone of commit 9f4fa59, 2026-12-27. Its whole-amplifier configuration ended SIGNOFF
+FAIL on three items that later commits mend: the model's block runs at tt reached two operating points by
+gmin stepping (rows model_params_newton and model_newton; the model's loop block now starts Newton at the
+DACs' levels, fbdadc7), and A3's planted DAC fault did not build, its layout script clashing with another
+fault's over a file the kit's PCell library writes in the temporary folder (04092f9). Every other row is
+met, and the two goals open are listed in signoff/pending; the other five configurations ended SIGNOFF
+PASS. Source "extracted core" means the whole amplifier with A1, A2, A3, both trim DACs and their
+reference extracted from their layouts and the other cells as schematics; "extracted cell" means the drawn
+cell alone. The datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the
 same run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| supply_current | ≤ 12 uA | 9.75 uA | tt | extracted core |
-| offset_trimmed | ±200 uV | -80.0 uV | fast_hot, sample 3 | extracted core |
-| offset_untrimmed (printed) | none | +805 uV | fast_hot, sample 3 | extracted core |
-| gain_error | ±0.5 % | +0.305 % | tt, sample 7 | extracted core |
-| bandwidth | ≥ 20 kHz | 29.0 kHz | slow_cold | extracted core |
-| cmrr | ≥ 66 dB | 73.9 dB | tt, sample 4 | extracted core |
-| noise at 1 kHz | ≤ 200 nV/rtHz | 178.5 nV/rtHz | fast_hot, code ends | extracted core |
-| phase_margin_a1 | ≥ 55 deg | 73.7 deg | fast_hot | extracted core |
-| phase_margin_a2 | ≥ 55 deg | 81.0 deg | fast_hot | extracted core |
-| phase_margin_a3 | ≥ 55 deg | 59.3 deg | fast_hot | extracted core |
-| offset_drift (stretch) | ±300 uV | -213.8 uV (met on these draws; 5 of 30 missed at commit 155d036) | fast_hot, sample 1 | extracted core |
-| function_typical, function | ±1 % | 0.0146 % | fast_hot | extracted core, gain pins from kakia_ctrl |
-| model_agreement | ≤ 40 uV | 4.0 uV | tt, sample 2 | model against extracted core |
+| supply_current | ≤ 12 uA | 9.98 uA | tt | extracted core |
+| offset_trimmed | ±200 uV | +85.1 uV | slow_cold, sample 10 | extracted core |
+| offset_untrimmed (printed) | none | +794 uV | fast_hot, sample 3 | extracted core |
+| gain_error | ±0.5 % | +0.306 % | slow_cold, sample 7 | extracted core |
+| bandwidth | ≥ 20 kHz | 28.8 kHz | slow_cold | extracted core |
+| cmrr | ≥ 66 dB | 73.9 dB | fast_hot, sample 4 | extracted core |
+| noise at 1 kHz | ≤ 200 nV/rtHz | 185.3 nV/rtHz | fast_hot, code ends | extracted core |
+| phase_margin_a1 | ≥ 55 deg | 80.6 deg | fast_hot | extracted core |
+| phase_margin_a2 | ≥ 55 deg | 83.2 deg | fast_hot | extracted core |
+| phase_margin_a3 | ≥ 55 deg | 61.1 deg | fast_hot | extracted core |
+| offset_drift (stretch), goal ±150 uV | ±300 uV | -172.1 uV (met at every sample; goal missed) | tt, sample 6 | extracted core |
+| offset_drift_slope (printed) | none | +1.66 uV/C | fast_hot, sample 6 | extracted core |
+| function_typical, function | ±1 % | 0.0181 % | fast_hot | extracted core, gain pins from kakia_ctrl |
+| model_agreement | ≤ 40 uV | 4.6 uV | tt, sample 2 | model against extracted core |
 | logic_bench, logic_reset | 0, 0 | 0, 0 |  | RTL in Icarus |
 | logic_setup, logic_hold | ≥ 0 ns | 28.3 ns, 0.105 ns | slow and fast, 5 % derate | routed logic |
 | logic_route | 0 | 0 |  | routed logic |
 | gain_change_taps (own) | 0 ns | 0 ns | every corner | extracted core, kakia_ctrl |
-| a3_step (own) | 156 to 469 uV | 237.5 to 391.4 uV | slow_cold, fast_hot | extracted core blocks |
-| dac_dnl (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted core |
+| a3_step (own) | 156 to 469 uV | 289.1 to 344.4 uV | fast_hot, slow_cold | extracted core blocks |
+| dac_step_drift (own) | ±5 % | +2.83 % | fast_hot, sample 2 | extracted core |
+| dac_dnl (own) | ≤ 0.3 step | 0.101 step | slow_cold, sample 8 | extracted core |
 | opamp_gain (own) | ≥ 100 dB | 102.8 dB | fast_hot | extracted core |
 | level_shifter (own) | 0 errors | 0 | every corner | schematic cell |
 | gain_error_cm_low, _high (own) | ±0.5 % | +0.306 % | tt and slow_cold, sample 7 | extracted core |
 | rhigh_noise (own) | ≥ 40 nV/rtHz | 56.9 nV/rtHz | fast_hot | extracted core |
 | ac, noise, pm conditions (own, 9 rows) | gain ≤ 0.1 dB, 0 latches, 0 fallbacks | 0.0014 dB, 0, 0 | every corner | extracted core |
-| \*_newton (own, one a bench, 20 rows) | 0 points by gmin stepping | 0 | every corner and sample | extracted core and cells |
+| \*_newton (own, one a bench, 21 rows) | 0 points by gmin stepping | 0, but 2 in model_params and model at tt (mended in fbdadc7) | every corner and sample | extracted core and cells |
 | pdseq_order, pdseq_overlap (own) | 0, 0 ns | 0, 0 ns | every corner | schematic cells |
-| pd_current (own) | ≤ 20 nA at tt | 0.349 nA | tt | extracted core |
-| pd_current_corners (printed) | none | 17.5 nA | fast_hot | extracted core |
+| pd_current (own) | ≤ 20 nA at tt | 0.235 nA | tt | extracted core |
+| pd_current_corners (printed) | none | 6.28 nA | fast_hot | extracted core |
 | pd_clamp_gates, pd_clamp_vsg (own) | ≤ 1 mV, ≤ 50 mV | 0.000 mV, 0.016 mV | fast_hot | extracted core |
 | pd_fb_tie (own) | ≤ 1 mV | 0.0075 mV | slow_cold | extracted core |
 | pd_overlap, pd_states (own) | 0 ns, 0 | 0 ns, 0 | every corner | extracted core, kakia_ctrl |
-| wake (own) | ≤ 200 us, goal 100 us | 178.2 us, goal missed | slow_cold | extracted core |
+| wake (own) | ≤ 200 us, goal 100 us | 148.4 us, goal missed | tt | extracted core |
 | kick_charge (printed) | none | 0.648 pC a pin | slow_cold | extracted core |
-| kick_differential (printed) | none | -0.0029 pC | tt, sample 6 | extracted core |
-| bandwidth_hot_wcs (own) | ≥ 20 kHz | 22.9 kHz | slow_hot | extracted core |
-| layout_lub, layout_wide_metal (own) | 0 | 0, 0 | both drawn cells | drawn GDS |
+| kick_differential (printed) | none | -0.0026 pC | tt, sample 6 | extracted core |
+| bandwidth_hot_wcs (own) | ≥ 20 kHz | 22.7 kHz | slow_hot | extracted core |
+| layout_lub, layout_wide_metal (own) | 0 | 0, 0 | every drawn cell | drawn GDS |
 | opamp_gain_rest (own) | ≥ 100 dB | 110.0 dB | fast_hot | extracted cell |
-| dac_dnl_drawn (own) | ≤ 0.3 step | 0.187 step | slow_cold, sample 6 | extracted cell |
-| DRC, LVS of opamp and trim_dac6 | 0 errors, match | 0, match |  | drawn GDS |
+| dac_dnl_drawn, dac5_dnl_drawn (own) | ≤ 0.3 step | 0.101, 0.110 step | slow_cold | extracted cell |
+| dac_step_drift_drawn (own) | ±5 % | within 1.8 % | every corner | extracted dac_ref |
+| DRC, LVS of opamp, trim_dac6, trim_dac5 and dac_ref | 0 errors, match | 0, match |  | drawn GDS |
 
-All six planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, by ac's gain
-check; gain 10 stuck low in the ac run; the op-amp's middle tie strip dropped; A3's DAC reference
-mirrored at twice its ratio; a gain change that breaks before it makes; and the sequencer connecting the
-inputs before the clamps have released, by pdseq), and the op-amp's swapped pair finger in its own
-configuration. Every figure not met and every part not yet built is listed in signoff/pending, which CI
-prints. The crossings of the ranges are in doc/crossings.md (outside CI, on the extracted core, run on
-commit 4f647e6, before the wake-up assist's last two ties, its larger share and the FB ties, with wake rerun at the hot crossings on commit 3a7ea1c, and pm and wake at fast_cold and
-slow_bcs on commit 060ce83): the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz
-(slow_hot) and the worst phase margins A3's 60.6 degrees (ff, 3.0 V, 85 C, bcs) and A2's 68.0 degrees
-(fast_cold); the trim set codes on both draws at every crossing, ss, 3.0 V, -40 C with bcs passives
-among them. pm at fast_cold and wake at slow_bcs, which had not finished within the sign-off command's
-30 minutes, now take about 2 and 11 minutes, with no operating point by gmin stepping (wake 172.7 us at
-slow_bcs). One thing there is not met: the wake-up takes 262 to 280 us at the three hot crossings, past
-its 200 us.
-`make yield` (doc/yield.md) trims 10,000 draws a corner on the model, all within ±200 uV.
+Six of the seven planted faults of signoff/kakia.toml were caught in that run (a moved gain-10 tap, by
+ac's gain check; gain 10 stuck low in the ac run; the op-amp's middle tie strip dropped; the DAC
+reference's gate-step resistor drawn in rhigh, by dac_step_drift; a gain change that breaks before it
+makes; and the sequencer connecting the inputs before the clamps have released, by pdseq), and the
+op-amp's swapped pair finger in its own configuration. The seventh, A3's DAC mirrored at twice its ratio
+(now drawn as eight fingers in place of four), did not build there, as said above. Every figure not met
+and every part not yet built is listed in signoff/pending, which CI prints. The crossings of the ranges
+are in doc/crossings.md (outside CI, on the extracted core); dac_tc ran there on this design (commit
+4e63faa), the other benches on earlier commits (4f647e6 and others named there), before the new
+reference. The trim steps hold within 2.96 % over temperature at every
+crossing. The wake-up's largest-offset draw woke at codes 0/0 in 84.8 to 140.2 us at the five crossings
+(commit fbdadc7, 262 to 280 us before at the hot ones); its runs at codes 63/31 there did not finish
+within the sign-off command's 30 minutes on a machine shared with CI, and crossing_wake_hot stays open.
+On the earlier runs the worst bandwidth is 22.9 kHz (slow_hot), the worst noise 190 nV/rtHz (slow_hot) and the worst phase margins A3's 60.6 degrees (ff,
+3.0 V, 85 C, bcs) and A2's 68.0 degrees (fast_cold); the trim set codes on both draws at every crossing.
+`make yield` (doc/yield.md) trims 10,000 draws a corner on the model; its run predates the new
+reference and was not repeated.
 
 ## 7. Commands
 
@@ -230,35 +240,25 @@ its 200 us.
 | `make curves RUN=...` | outside CI (needs matplotlib): the datasheet's curves from the decks in doc/curves/, the last sign-off run and the yield |
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`. Its last whole runs, each on a clean
-clone with an empty HOME and 8 cores, ran the same benches and took 31.0 minutes (commit 060ce83), 39.4
-(59d21da) and 34.9 (800ea61), and printed the same figures. The specification's aim is 30, and ci_time
-stays in signoff/pending while CI takes longer. The table gives each part's share in each run.
-
-| part | 060ce83, minutes | 59d21da, minutes | 800ea61, minutes |
-|---|---|---|---|
-| install, pytest, generated netlist, layouts and cosim | 0.6 | 0.6 | 0.8 |
-| signoff/kakia.toml, rows | 26.2 | 33.7 | 29.5 |
-| signoff/kakia.toml, planted faults | 3.5 | 4.3 | 3.9 |
-| signoff/kakia_hot.toml | 0.3 | 0.3 | 0.2 |
-| signoff/opamp.toml | 0.2 | 0.2 | 0.2 |
-| signoff/trim_dac6.toml | 0.3 | 0.3 | 0.3 |
-| whole | 31.0 | 39.4 | 34.9 |
-
-The runs differ by up to a quarter in the same benches, and a third clean-clone run (commit d702b69, with
-the moved-tap fault still on func) took 46 minutes, its rows 35.7; why the machine's pace varies so was
-not found, so these are single runs' times, not bounds. The whole-amplifier configuration keeps all
-8 cores busy. Most of its time goes to func and pd_overlap (transients of 1.7 and 2 ms with kakia_ctrl in Icarus, at
-three corners), gain error, CMRR and drift (90 trim procedures and their readings), wake (ten offset
-readings, then two 1.5 ms transients with 500 us powered down, at each corner) and kick (13 wake-ups).
-The planted faults run in parallel after the rows, and the longest, A3's DAC mirror on the model's
-block runs, sets their time. The history of CI's time is in doc/failures.md, item 42.
+CI is `.ci/run`, which installs what it uses and calls `make test`. Its clean-clone run of commit 9f4fa59,
+with an empty HOME and 8 cores, took 81.1 minutes: 65.5 for the whole-amplifier configuration's rows,
+12.3 for its planted faults and 3.3 for the rest. Two other runs of the project shared the machine for
+some 20 of those minutes (a model run of 10 minutes on 3 cores and the crossings on 5), so the figure is
+high by an unknown share. Before both trim DACs and their reference were extracted, the same CI took
+31.0 to 39.4 minutes in three runs (060ce83, 59d21da, 800ea61; doc/failures.md, item 42). The
+specification's aim is 30, and ci_time stays in signoff/pending. The extracted DACs add their unit and
+cascode fingers and their wiring to every simulation of the whole macro, and its transients grew most:
+func, pd_overlap, wake and kick took 17 to 29 minutes each in that run (transients of 1.7 and 2 ms with
+kakia_ctrl in Icarus, two 1.5 ms wake-ups after ten offset readings, and 13 wake-ups, at three corners).
+The planted faults run in parallel after the rows; the resistor fault's 30 dac_tc runs on one core each
+set their time.
 
 Every operating point of the benches is reached by Newton from the starting point of
 benches/nodeset.inc and benches/levels.inc. Each bench prints how many of its points needed gmin
 stepping (op_stepped), source stepping (op_source) or the transient fallback (op_fallback), and the row
-named after it with _newton holds op_stepped at zero over the bench's corners and samples. The totals
-follow; they are the same in the three runs above.
+named after it with _newton holds op_stepped at zero over the bench's corners and samples. The totals of
+the run of 9f4fa59 follow; the model's block runs took their points by gmin stepping there, before
+the loop block had starting values for the DACs and their reference (fbdadc7).
 
 | bench | runs | op_stepped | op_source | op_fallback |
 |---|---|---|---|---|
@@ -271,10 +271,11 @@ follow; they are the same in the three runs above.
 | gainerr | 30 | 0 | 0 | 0 |
 | cmrr | 30 | 0 | 0 | 0 |
 | drift | 30 | 0 | 0 | 0 |
-| model_params | 3 | 0 | 0 | 0 |
-| model | 10 | 0 | 0 | 0 |
+| model_params | 3 | 3 | 0 | 0 |
+| model | 10 | 11 | 0 | 0 |
 | opamp_ol | 3 | 0 | 0 | 0 |
 | dac | 30 | 0 | 0 | 0 |
+| dac_tc | 30 | 0 | 0 | 0 |
 | ls | 3 | 0 | 0 | 0 |
 | pdseq | 3 | 0 | 0 | 0 |
 | pd | 3 | 0 | 0 | 0 |

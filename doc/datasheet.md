@@ -12,15 +12,16 @@ down: every input pair is then isolated from its drivers and both of its gates a
 that the pair devices sit at equal bias and age alike through years spent powered down.
 
 Features (worst over three corners and ten mismatch samples on the extracted core, section 5):
-- Supply current 9.75 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
-- Input offset after trim within +-81 uV, from up to 0.81 mV before.
+- Supply current 9.98 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
+- Input offset after trim within +-86 uV, from up to 0.79 mV before, and within +-173 uV from -40 to
+  85 C after a trim at 27 C: both trim steps hold within 2.9 % over temperature.
 - Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.31 % at gain 10.
-- Bandwidth of at least 29.0 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
-- Input noise of 158 nV/rtHz at 1 kHz, gain 10 (typical), 178 nV/rtHz at most.
+- Bandwidth of at least 28.8 kHz at gain 10 into 10 pF plus a 2 pF sampling load.
+- Input noise of 167 nV/rtHz at 1 kHz, gain 10 (typical), 185 nV/rtHz at most.
 - CMRR of at least 73.9 dB at gain 10 over a 0.8 to 1.8 V common mode.
-- A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 4 uV.
-- Power-down at 0.35 nA at tt (17.5 nA of leakage at fast_hot) with every pair device at Vsg = 0,
-  entered and left by a self-timed sequence, and a wake-up to 1 mV at OUT in 178 us at most (section 8).
+- A Verilog-A model (OpenVAF) that matches the transistors' trimmed offset within 5 uV.
+- Power-down at 0.24 nA at tt (6.3 nA of leakage at fast_hot) with every pair device at Vsg = 0,
+  entered and left by a self-timed sequence, and a wake-up to 1 mV at OUT in 149 us at most (section 8).
 
 ## 2. Block diagram
 
@@ -113,48 +114,50 @@ them. The crossings of the ranges that these corners do not reach are in doc/cro
 
 The table holds every row of the specification and the main rows of the design review, with the least,
 the typical (tt, median over samples) and the greatest figure over the corners and mismatch samples of
-one sign-off run. "Extracted core" means the whole amplifier with A1, A2, A3 and trim_dac6 extracted from
-their layouts and the other cells as schematics.
+one sign-off run. "Extracted core" means the whole amplifier with A1, A2, A3, both trim DACs and their
+reference extracted from their layouts and the other cells as schematics.
 
 <!-- characteristics: begin -->
 <!-- written by doc/characteristics.py; do not edit by hand -->
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| Supply current | AVDD 3.3 V, 27 C, no signal | 9.75 | 9.75 | 9.75 | uA | <= 12 | extracted core |
-| Input offset, untrimmed | gain 10, mid codes | -778.1 | -361.4 | 805.5 | uV | printed only | extracted core |
-| Input offset, trimmed | gain 10, trimmed at the corner | -80.02 | 9.654 | 73.89 | uV | +-200 | extracted core |
-| Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -213.8 | 85.15 | 196.8 | uV | +-300 (stretch) | extracted core |
-| Gain error | gain 10, VREF +-1 V, trimmed codes | -0.162 | 0.03 | 0.305 | % | +-0.5 | extracted core |
-| Gain error | as above, common mode 0.8 V | -0.159 | 0.031 | 0.306 | % | +-0.5 | extracted core |
-| Gain error | as above, common mode 1.8 V | -0.162 | 0.03 | 0.306 | % | +-0.5 | extracted core |
-| Gain error, sampled output | gains 2, 4, 7, 10, worst | 0.009045 | 0.01256 | 0.01463 | % | +-1 | extracted core |
-| Bandwidth, -3 dB | gain 10, 10 pF + 2 pF | 29.04 | 30.37 | 31.32 | kHz | >= 20 | extracted core |
-| Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 22.88 |  | 23.48 | kHz | >= 20 | extracted core |
-| CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 73.94 | 81.99 | 130.4 | dB | >= 66 | extracted core |
-| Input noise density | 1 kHz, gain 10, .noise | 134 | 157.8 | 178.5 | nV/rtHz | <= 200 | extracted core |
-| Phase margin A1 | worst of four gains | 73.72 | 88.91 | 110.3 | deg | >= 55 | extracted core |
-| Phase margin A2 | worst of four gains | 80.98 | 98.8 | 118.7 | deg | >= 55 | extracted core |
-| Phase margin A3 | sampler connected, bridge 0.8 to 1.8 V | 59.31 | 76.19 | 87.57 | deg | >= 55 | extracted core |
+| Supply current | AVDD 3.3 V, 27 C, no signal | 9.978 | 9.978 | 9.978 | uA | <= 12 | extracted core |
+| Input offset, untrimmed | gain 10, mid codes | -781.3 | -371.6 | 794 | uV | printed only | extracted core |
+| Input offset, trimmed | gain 10, trimmed at the corner | -77.97 | 16.55 | 85.14 | uV | +-200 | extracted core |
+| Input offset over temperature | trimmed at 27 C, read at -40 and 85 C | -172.1 | 46.69 | 141.5 | uV | +-300 (stretch) | extracted core |
+| Input offset drift | trimmed at 27 C, steeper end of the range | -0.9 | 0.2795 | 1.663 | uV/C | printed only | extracted core |
+| Gain error | gain 10, VREF +-1 V, trimmed codes | -0.153 | 0.0305 | 0.306 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 0.8 V | -0.151 | 0.031 | 0.306 | % | +-0.5 | extracted core |
+| Gain error | as above, common mode 1.8 V | -0.153 | 0.03 | 0.306 | % | +-0.5 | extracted core |
+| Gain error, sampled output | gains 2, 4, 7, 10, worst | 0.008955 | 0.01264 | 0.01805 | % | +-1 | extracted core |
+| Bandwidth, -3 dB | gain 10, 10 pF + 2 pF | 28.8 | 30.1 | 31.1 | kHz | >= 20 | extracted core |
+| Bandwidth, -3 dB | gain 10, 85 C, 3.0 V, wcs passives | 22.7 |  | 23.31 | kHz | >= 20 | extracted core |
+| CMRR, DC | gain 10, common mode 0.8 to 1.8 V | 73.94 | 81.97 | 113.3 | dB | >= 66 | extracted core |
+| Input noise density | 1 kHz, gain 10, .noise | 144 | 167.2 | 185.3 | nV/rtHz | <= 200 | extracted core |
+| Phase margin A1 | worst of four gains | 80.61 | 98.16 | 120.1 | deg | >= 55 | extracted core |
+| Phase margin A2 | worst of four gains | 83.22 | 99.72 | 120.3 | deg | >= 55 | extracted core |
+| Phase margin A3 | sampler connected, bridge 0.8 to 1.8 V | 61.11 | 78.12 | 90.19 | deg | >= 55 | extracted core |
 | Op-amp open-loop gain | into A1's load, both swing ends | 102.8 | 114.1 | 119.8 | dB | >= 100 | extracted core |
-| A1 trim DAC DNL | 64 codes, every sample | 0.02483 | 0.06673 | 0.1866 | step | <= 0.3 | extracted core |
-| Model offset agreement | gain 10, equal corner, sample and codes | 0.167 | 2.511 | 3.985 | uV | <= 40 | model and extracted core |
-| A3 trim step at A3's input | nominal blocks | 237.5 | 301.6 | 391.4 | uV | >= 156.25, <= 468.75 | extracted core |
+| A1 trim DAC DNL | 64 codes, every sample | 0.01113 | 0.04545 | 0.1013 | step | <= 0.3 | extracted core |
+| Trim step over temperature | A1's and A3's, -40 and 85 C against 27 C | 0.5182 | 0.8982 | 2.826 | % | +-5 | extracted core |
+| Model offset agreement | gain 10, equal corner, sample and codes | 0.133 | 3.087 | 4.572 | uV | <= 40 | model and extracted core |
+| A3 trim step at A3's input | nominal blocks | 289.1 | 316.1 | 344.4 | uV | >= 156.25, <= 468.75 | extracted core |
 | Time with no gain tap closed | three gain changes by kakia_ctrl | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
-| Supply current, powered down | AVDD, bias source on and off | 0.09364 | 0.3489 | 17.51 | nA | printed only | extracted core |
+| Supply current, powered down | AVDD, bias source on and off | 0.1523 | 0.2352 | 6.28 | nA | printed only | extracted core |
 | Pair gate difference, powered down | bridge pins at AVSS, AVDD, split | 0 | 0 | 0 | mV | <= 1 | extracted core |
 | Pair device Vsg, powered down | the same four cases | 0 | 0 | 0.016 | mV | <= 50 | extracted core |
-| FB to its tie's pin, powered down | the same four cases | 0.003933 | 0.004321 | 0.007482 | mV | <= 1 | extracted core |
+| FB to its tie's pin, powered down | the same four cases | 0.003933 | 0.004322 | 0.007509 | mV | <= 1 | extracted core |
 | Switch and clamp overlap | PD, reset, DVDD lost in 1 us and 1 ms | 0 | 0 | 0 | ns | <= 0 | extracted core and RTL |
-| Wake-up to 1 mV at OUT | gain 10, code ends, largest-offset sample | 96.76 | 133.9 | 178.2 | us | <= 200 | extracted core |
-| Wake-up charge through a bridge pin | bridge at half supply, 50 us after PD falls | 0.4675 | 0.5599 | 0.6484 | pC | printed only | extracted core |
-| Wake-up charge, INP less INN | the same, ten mismatch samples at tt | -0.002879 | -0.0002342 | 0.0004122 | pC | printed only | extracted core |
+| Wake-up to 1 mV at OUT | gain 10, code ends, largest-offset sample | 127.5 | 148.4 | 148.4 | us | <= 200 | extracted core |
+| Wake-up charge through a bridge pin | bridge at half supply, 50 us after PD falls | 0.4676 | 0.5599 | 0.6481 | pC | printed only | extracted core |
+| Wake-up charge, INP less INN | the same, ten mismatch samples at tt | -0.002648 | 5.028e-05 | 0.0006516 | pC | printed only | extracted core |
 | Control logic testbench failures | every gain pair, code edges | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
 | Outputs X or Z after reset | Icarus | 0 | 0 | 0 |  | <= 0 | RTL, Icarus |
 | Control logic setup slack | routed, slow and fast, 5 % derate | 28.29 | 28.29 | 28.29 | ns | >= 0 | routed logic |
 | Control logic hold slack | routed, slow and fast, 5 % derate | 0.1048 | 0.1048 | 0.1048 | ns | >= 0 | routed logic |
 | Control logic violations | routing, DRC and antenna | 0 | 0 | 0 |  | <= 0 | routed logic |
 
-Run: signoff run inside .ci/run on a clean clone of commit 060ce83, 2026-12-26 (extracted core; routed logic for the flow rows).
+Run: signoff run inside .ci/run on a clean clone of commit 9f4fa59, 2026-12-27 (extracted core; routed logic for the flow rows).
 <!-- characteristics: end -->
 
 ## 6. Typical curves
@@ -266,22 +269,22 @@ a step that decays with the filter; the part that differs between INP and INN is
 output. The kick bench wakes the macro at gain 10 with both pins at half supply through 1 kOhm and
 integrates the current into each pin over the 50 us after PD falls. The charge flows out of each pin
 into the bridge, about 0.56 pC at tt; on a filter capacitor C at the pins it makes a common-mode step of
-Q/C (5.6 uV on 100 nF) and a differential step of at most 2.9 fC/C (29 nV on 100 nF), which the filter's
+Q/C (5.6 uV on 100 nF) and a differential step of at most 2.6 fC/C (26 nV on 100 nF), which the filter's
 own time constant then carries away.
 
 The figures below come from the sign-off run named in section 5, on the extracted core.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| AVDD current, powered down | bias source on and off | 0.091 | 0.348 | 17.5 | nA |
+| AVDD current, powered down | bias source on and off | 0.152 | 0.235 | 6.28 | nA |
 | pair gate difference, powered down | bridge pins at AVSS, half supply, AVDD and split | | | 0.001 | mV |
 | pair device Vsg, powered down | the same four cases | | | 0.016 | mV |
 | switch and clamp overlap | PD cycle, reset with the clock stopped, DVDD lost in 1 us and 1 ms | | | 0 | ns |
-| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | 96.8 | 133.9 | 178.2 | us |
+| wake-up to 1 mV at OUT | gain 10, codes 0/0 and 63/31, largest-offset sample of ten | 127.5 | 148.4 | 148.4 | us |
 | FB1, FB2 from their pins, powered down | bridge pins at AVSS, half supply, AVDD and split | | | 0.0075 | mV |
 | charge out of a bridge pin at wake-up | gain 10, mid codes, pins at half supply through 1 kOhm, nominal | 0.468 | 0.560 | 0.648 | pC |
-| charge into INP less INN at wake-up | as above, ten mismatch samples, tt | -0.0029 | -0.0002 | 0.0004 | pC |
-| peak current through a bridge pin at wake-up | as above, nominal | | 75.4 | 77.6 | uA |
+| charge into INP less INN at wake-up | as above, ten mismatch samples, tt | -0.0026 | 0.0001 | 0.0007 | pC |
+| peak current through a bridge pin at wake-up | as above, nominal | | 74.8 | 76.9 | uA |
 
 The power-down current is held to 20 nA at tt (goal 6 nA) and printed at the other corners, where it is
 leakage; the wake-up is held to 200 us (goal 100 us). The gain and codes live in kakia_ctrl's DVDD
@@ -312,18 +315,18 @@ loops at gain 10, and the whole macro held powered down for iq_pd and rpd).
 |---|---|---|---|---|
 | closed-loop gain, setting 2 | 1.99997 | 1.99997 | 1.99996 |  |
 | closed-loop gain, setting 10 | 9.99973 | 9.99978 | 9.99955 |  |
-| A1 step a code at A1's input | 151 | 118.8 | 192.5 | uV |
-| A3 step a code at A3's input | 301.6 | 237.5 | 391.4 | uV |
+| A1 step a code at A1's input | 158.1 | 172.2 | 144.9 | uV |
+| A3 step a code at A3's input | 316.1 | 344.4 | 289.1 | uV |
 | op-amp open-loop gain | 116.2 | 120.6 | 109.8 | dB |
 | op-amp gain-bandwidth | 394.9 | 445.8 | 368.7 | kHz |
-| white input noise | 133 | 112.6 | 151.8 | nV/rtHz |
-| 1/f corner of the input noise | 358.6 | 372.3 | 332.1 | Hz |
-| AVDD current beside IBIAS | 9.232 | 9.207 | 9.261 | uA |
-| output resistance | 2.674 | 2.026 | 21.31 | Ohm |
-| AVDD current, powered down | 0.3342 | 0.07551 | 17.5 | nA |
-| OUT to VREF, powered down | 11.86 | 17.94 | 7.084 | MOhm |
+| white input noise | 133.1 | 113.1 | 151.4 | nV/rtHz |
+| 1/f corner of the input noise | 358.5 | 370.9 | 332.6 | Hz |
+| AVDD current beside IBIAS | 9.447 | 9.463 | 9.444 | uA |
+| output resistance | 2.462 | 1.994 | 3.663 | Ohm |
+| AVDD current, powered down | 0.2203 | 0.1333 | 6.256 | nA |
+| OUT to VREF, powered down | 11.86 | 17.95 | 7.084 | MOhm |
 
-Run: signoff run inside .ci/run on a clean clone of commit 060ce83, 2026-12-26 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
+Run: signoff run inside .ci/run on a clean clone of commit 9f4fa59, 2026-12-27 (extracted core; routed logic for the flow rows), nominal block runs (no mismatch).
 <!-- model parameters: end -->
 
 The model_agreement row compares the model with the transistors at equal corner, sample and codes:
@@ -385,9 +388,9 @@ run of section 5 follows.
 <!-- written by doc/characteristics.py; do not edit by hand -->
 | item | reason |
 |---|---|
-| trim_step_tracking | a DAC reference that tracks gm1 over temperature (design review DR27) is not built yet |
 | model_every_gain | bandwidth and noise at every gain, swing, slew and output impedance in the model, with rows against the transistors (design review DR28), are not built yet |
-| kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 178.2 us at slow_cold, 133.9 us at tt, 96.8 us at fast_hot (wake, extracted core, CI run of commit 060ce83), row wake of 200 us met; a stronger assist overshot and a larger share mirror woke later (doc/failures.md, item 35) |
-| crossing_wake_hot | the wake-up takes 262 to 280 us at the three hot crossings (ss and ff at 3.0 V and 85 C, largest-offset sample 8), past the row's 200 us (doc/crossings.md, rerun on commit 3a7ea1c; 307 to 322 us before the assist's 5 % larger share): A1's gate line stops 3 mV above its level and the reference's own time constant, about 100 us there, sets the rest |
-| ci_time | CI took 31.0 and 39.4 minutes on 8 cores in two clean-clone runs of the same benches (060ce83, 59d21da), against the specification's aim of 30: every operating point now comes from Newton, and the rows are bound by the processor time of func and pd_overlap, the 90 trim procedures, wake and kick |
+| kakia:goals:spec.wake | goal of 100 us for the wake-up missed: 148.4 us at tt, 130.1 us at slow_cold, 127.5 us at fast_hot (wake, extracted core, CI run of commit 9f4fa59), row wake of 200 us met; with the new reference the assist takes its share from the reference diode, cascodes its replica and keeps comparing while awake, and still carries the line 2 mV past its level at tt (doc/failures.md, items 35 and 46) |
+| crossing_wake_hot | the wake-up at the crossings is not yet shown within 200 us at both code ends: with the new reference the largest-offset draw woke at codes 0/0 in 110.1 us at slow_hot, 84.8 and 109.1 us at ff, 3.0 V, 85 C (wcs, bcs), 116.7 us at fast_cold and 140.2 us at slow_bcs (crossings/run.py --only wake on commit fbdadc7), against 262 to 280 us before at the hot crossings; the runs at codes 63/31 did not finish within the sign-off command's 30 minutes on a machine shared with CI, so doc/crossings.md keeps its earlier wake section and the row stays open until both ends are rerun |
+| ci_time | CI took 81 minutes on 8 cores in the clean-clone run of 9f4fa59 (the kakia.toml rows 65.5 of them), with other runs sharing the machine for some 20 of them, against the specification's aim of 30: with both DACs and their reference extracted, every transient of the whole macro grew (func, pd_overlap, wake and kick took 17 to 29 minutes each); before them, 31.0 to 39.4 minutes (060ce83, 59d21da, 800ea61) |
+| kakia:goals:spec.offset_drift/min | goal of +-150 uV for the trimmed offset at -40 and 85 C missed: -172.1 uV (drift, tt, sample 6, CI run of commit 9f4fa59), stretch row of +-300 uV met at every sample; both trim steps hold within 2.83 % over temperature, and the rest is the drift of the op-amps' own offsets, which a trim at 27 C cannot follow (doc/failures.md, item 47) |
 <!-- pending: end -->

@@ -443,3 +443,16 @@ tt, sample 6), past the goal of 150 uV. The untrimmed offsets of that draw, read
 124 to 243 to 317 uV and A3's grew from 843 to 909 to 951 uV, while A1's step stayed at 149.6 to
 150.5 uV a code. The part's own offset drifts, faster than absolute temperature, and a trim at one
 temperature cannot follow it. The goal stays open in signoff/pending with its figure.
+
+## 48. Two layout scripts loading the kit's PCells at once
+In the clean-clone CI run of commit 9f4fa59 the planted faults built their patched layouts in parallel,
+and A3's DAC fault did not build: the kit's PCell library writes a preprocessed module to a fixed name
+in the temporary folder and deletes it as it loads, and the dac_ref fault's script deleted it under
+trim_dac5.py. Fix: each layout script points Python's temporary folder at a folder of its own before it
+loads the library.
+
+## 49. The model's block runs after the new reference
+The same run reached three of the model_params and eleven of the model bench's operating points at tt
+by gmin stepping: the loop block of the model had no starting values for the new DAC nodes (NR, the
+gate and cascode lines, the unit drains) or the reference. They are there now, as in dac_tc, and a
+signoff sim of model and model_params at tt reached every point by Newton.
