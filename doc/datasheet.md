@@ -163,9 +163,9 @@ Run: signoff run inside .ci/run on a clean clone of commit 9f4fa59, 2026-12-27 (
 ## 6. Typical curves
 
 The curves are written by doc/curves.py (`make curves`). The gain, noise and step curves come from the
-decks in doc/curves/ at tt on the extracted core, run on commit 28a6f67; the offset curve from the trim
-rows of the sign-off run named in section 5; the yield curve from the `make yield` run named in
-doc/yield.md.
+decks in doc/curves/ at tt on the extracted core, run on commit c23cace (the design of commit 04092f9);
+the offset curve from the trim rows of the sign-off run named in section 5; the yield curve from the
+`make yield` run named in doc/yield.md, which is older than the new trim reference and was not repeated.
 
 Gain against frequency at the four settings, into 10 pF plus the 2 pF sampling capacitor:
 
