@@ -51,7 +51,8 @@ shorted at half supply. Two readings at gains 2 and 10 at mid codes (A1 32, A3 1
 between the input op-amps from the offset of A3, and both codes are set from the nominal steps (156.25 uV
 a code at A1's input, 312.5 uV at A3's, which is 62.5 uV at the amplifier input at gain 10). Both DACs
 take their reference from dac_ref, a replica of the input pair, so each step at its op-amp's input holds
-within 3 % from -40 to 85 C (dac_tc, row dac_step_drift) and a trim at 27 C stays put. A1's real step
+within 3 % from -40 to 85 C (dac_tc, row dac_step_drift), and the correction set at 27 C holds over
+temperature; the op-amps' own offsets still drift. A1's real step
 is then measured from two gain-10 readings 8 codes apart, taken toward mid-range, and A1's code is set once
 more so that it cancels the whole gain-10 reading, A3's residual included. A fifth reading verifies the
 result. The sequence never searches, so the test time is fixed, and it stops without setting a code when a
