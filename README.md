@@ -98,8 +98,9 @@ signoff/trim_dac5.toml, signoff/dac_ref.toml): the kit's KLayout DRC deck, LVS b
 one row simulated on the extracted cell alone (dac_ref's is the step's drift over temperature). Every
 bench of the whole amplifier in signoff/kakia.toml simulates all four extracted netlists. The project's
 own measurement of LU.b and of the wide-metal spacing, layout/rules.py, runs on every GDS file as the
-rules bench. The four scripts repeat their primitives (layers, rectangles, vias, PCell placement); moving
-them into one small module is left to the drawing of the whole macro.
+rules bench. The two DAC scripts share layout/dac_draw.py (layers, rectangles, vias, pins, PCell
+placement); layout/opamp.py and layout/dac_ref.py still repeat such primitives, which the drawing of the
+whole macro is to gather.
 
 ## 4. Power-down
 
