@@ -69,7 +69,8 @@ XN4    VBD   F     AVSS  AVSS  sg13_hv_nmos  w=1u    l=1u   m=5
 * turns the mirror off at once as the shortfall ends. Without it the
 * mirror's gate decayed for 100 us and pulled the line 1 mV past its
 * level; at 1 nA the line still passed its level by 1.4 mV at tt and took
-* 159 us to wake, against 104 us now (largest-offset draw, codes 0/0).
+* 159 us to wake, at 2 nA 104 us (largest-offset draw, codes 0/0, schematic
+* DACs, pull-down not yet windowed; 148 us in the wake bench as it stands).
 XBL    F     NR    AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=50u
 
 *------------------------------------------------------------------------------
