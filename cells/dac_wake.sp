@@ -16,12 +16,15 @@ XTC    VBC   BON   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
 *------------------------------------------------------------------------------
 * The assist's pull-down is let through for 300 to 400 us after the bias
 * comes on (tt, fast_hot). 5 nA from a 1 um / 25 um copy of the bias diode
-* charges 0.3 pF to the inverter's threshold; the slow edge costs a crowbar
-* current of tens of nA, once.
+* charges 0.3 pF to the inverter's threshold. Hazard: WT crosses the
+* inverter's conducting range slowly and WTB then the WAKE gate's (XWNP2,
+* XWNN2), so both conduct from AVDD to AVSS and hold the AVDD current
+* above its settled level for some hundreds of us after each wake-up and
+* power-up.
 XWC    WT    VBP   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=75u
 XWR    WT    BONB  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 XWK    WT    AVSS              cap_cmim      w=12u   l=12u
-* inverter with long devices, to hold that crowbar current down
+* inverter with long devices, to limit that current
 XWIP   WTB   WT    AVDD  AVDD  sg13_hv_pmos  w=0.3u  l=4u
 XWIN   WTB   WT    AVSS  AVSS  sg13_hv_nmos  w=0.3u  l=4u
 * WAKE = BON and not WT

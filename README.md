@@ -1,13 +1,14 @@
 # KAKIA
 
 KAKIA is a micropower three-op-amp instrumentation amplifier, a hard macro for a microcontroller's
-bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C on about 9.7 uA, with gains
-of 2, 4, 7 and 10 set by Kelvin taps on an rhigh string, and its offset is trimmed in production by two
-binary current DACs and a fixed five-reading procedure that a tester runs (trim/). A control block in
-the 1.2 V domain (rtl/kakia_ctrl.sv) loads the gain and both codes and changes gain without opening the
-input loops. A PD pin powers the macro down between conversions with every input pair's gates clamped to
-AVDD, so that the pairs age alike, and a Verilog-A model (model/kakia.va) stands for the macro in a user's
-simulation. The datasheet is doc/datasheet.md.
+bridge-sensor input on IHP SG13G2. It runs from 3.0 to 3.6 V and -40 to 85 C. Once settled it draws 9.98 uA
+at 3.3 V and 27 C, and more for some hundreds of microseconds after each power-up and wake-up (the
+datasheet, section 8). Its gains of 2, 4, 7 and 10 are set by Kelvin taps on an rhigh string, and its
+offset is trimmed in production by two binary current DACs and a fixed five-reading procedure that a tester
+runs (trim/). A control block in the 1.2 V domain (rtl/kakia_ctrl.sv) loads the gain and both codes and
+changes gain without opening the input loops. A PD pin powers the macro down between conversions with every
+input pair's gates clamped to AVDD, so that the pairs age alike, and a Verilog-A model (model/kakia.va)
+stands for the macro in a user's simulation. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 

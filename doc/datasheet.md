@@ -3,16 +3,17 @@
 ## 1. Description
 
 KAKIA is a three-op-amp instrumentation amplifier hard macro for the bridge-sensor input of a
-microcontroller on IHP SG13G2. It runs from a single 3.0 to 3.6 V supply between -40 and 85 C on less
-than 10 uA. Its gain of 2, 4, 7 or 10 is set by Kelvin taps on one rhigh string, so no tap switch carries
-signal current, and its offset is trimmed in production by two binary current DACs that a fixed
-five-reading procedure sets. A small control block in the 1.2 V domain loads the gain and both trim codes
-together and changes gain without opening the input loops. Between conversions the macro can be powered
-down: every input pair is then isolated from its drivers and both of its gates are clamped to AVDD, so
-that the pair devices sit at equal bias and age alike through years spent powered down.
+microcontroller on IHP SG13G2. It runs from a single 3.0 to 3.6 V supply between -40 and 85 C and, once
+settled, draws less than 10 uA at 3.3 V and 27 C, and more for some hundreds of microseconds after each
+power-up and wake-up (section 8). Its gain of 2, 4, 7 or 10 is set by Kelvin taps on one rhigh string, so
+no tap switch carries signal current, and its offset is trimmed in production by two binary current DACs
+that a fixed five-reading procedure sets. A small control block in the 1.2 V domain loads the gain and
+both trim codes together and changes gain without opening the input loops. Between conversions the macro
+can be powered down: every input pair is then isolated from its drivers and both of its gates are clamped
+to AVDD, so that the pair devices sit at equal bias and age alike through years spent powered down.
 
 Features (worst over three corners and ten mismatch samples on the extracted core, section 5):
-- Supply current 9.98 uA at 3.3 V, 27 C, of which 0.5 uA is the bias reference.
+- Supply current 9.98 uA at 3.3 V, 27 C once settled, of which 0.5 uA is the bias reference.
 - Input offset after trim within +-86 uV, from up to 0.79 mV before, and within +-173 uV from -40 to
   85 C after a trim at 27 C: both trim steps hold within 2.9 % over temperature.
 - Gain 2, 4, 7 or 10 from one-hot pins, gain error within +-0.31 % at gain 10.
@@ -257,11 +258,14 @@ carries current, whatever VREF is.
 
 On waking, each trim DAC's gate line, which sits at AVDD while powered down, must come back to within
 0.7 mV of its level, which on the reference's own 28 nA took about 1 ms. An assist in each DAC (dac_wake)
-compares a cascoded replica of the units with a quarter of the reference, taken from the reference
-diode, and pulls the line down by 50 times the replica's shortfall. The comparison stays on while awake,
-and the pull-down is let through for 300 to 400 us after the bias returns. While the clamps are on, FB1 and
-FB2, which every open tap and input switch would leave floating, are tied by a transmission gate each to
-INN and INP, their op-amps' other inputs, so that the feedback nodes wake at their level.
+compares a cascoded replica of the units with a quarter of the reference, taken from the reference diode,
+and pulls the line down by 50 times the replica's shortfall. The comparison stays on while awake, and the
+pull-down is let through for 300 to 400 us after the bias returns. The window closes slowly, so as it does
+each assist's window inverter and then the gate after it conduct from AVDD to AVSS, and for some hundreds
+of microseconds after each wake-up and power-up the AVDD current stays above the supply current of
+section 5. While the clamps are on, FB1 and FB2, which every open tap and input switch would leave
+floating, are tied by a transmission gate each to INN and INP, their op-amps' other inputs, so that the
+feedback nodes wake at their level.
 
 At each wake-up the pair gates fall from AVDD to the input level as the input switches close, and the
 charge that this takes flows through the bridge pins. A bridge with an RC filter at the pins sees it as
