@@ -16,11 +16,10 @@ XTC    VBC   BON   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=0.45u
 *------------------------------------------------------------------------------
 * The assist's pull-down is let through for 300 to 400 us after the bias
 * comes on (tt, fast_hot). 5 nA from a 1 um / 25 um copy of the bias diode
-* charges 0.3 pF to the inverter's threshold. Hazard: WT crosses the
-* inverter's conducting range slowly and WTB then the WAKE gate's (XWNP2,
-* XWNN2), so both conduct from AVDD to AVSS and hold the AVDD current
-* above its settled level for some hundreds of us after each wake-up and
-* power-up.
+* charges 0.3 pF to the inverter's threshold. Hazard: WT is slow, so the
+* inverter and then the WAKE gate (XWNP2, XWNN2) conduct from AVDD to AVSS
+* as it passes, and the AVDD current stays above its settled level for
+* some hundreds of us after each wake-up and power-up.
 XWC    WT    VBP   AVDD  AVDD  sg13_hv_pmos  w=0.5u  l=75u
 XWR    WT    BONB  AVSS  AVSS  sg13_hv_nmos  w=0.5u  l=0.45u
 XWK    WT    AVSS              cap_cmim      w=12u   l=12u

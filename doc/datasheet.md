@@ -260,7 +260,7 @@ On waking, each trim DAC's gate line, which sits at AVDD while powered down, mus
 0.7 mV of its level, which on the reference's own 28 nA took about 1 ms. An assist in each DAC (dac_wake)
 compares a cascoded replica of the units with a quarter of the reference, taken from the reference diode,
 and pulls the line down by 50 times the replica's shortfall. The comparison stays on while awake, and the
-pull-down is let through for 300 to 400 us after the bias returns. The window closes slowly, so as it does
+pull-down is let through for 300 to 400 us after the bias returns. The window closes slowly: as it does,
 each assist's window inverter and then the gate after it conduct from AVDD to AVSS, and for some hundreds
 of microseconds after each wake-up and power-up the AVDD current stays above the supply current of
 section 5. While the clamps are on, FB1 and FB2, which every open tap and input switch would leave
