@@ -161,10 +161,14 @@ gmin stepping (rows model_params_newton and model_newton; the model's loop block
 DACs' levels, fbdadc7), and A3's planted DAC fault did not build, its layout script clashing with another
 fault's over a file the kit's PCell library writes in the temporary folder (04092f9). Every other row is
 met, and the two goals open are listed in signoff/pending; the other five configurations ended SIGNOFF
-PASS. Source "extracted core" means the whole amplifier with A1, A2, A3, both trim DACs and their
-reference extracted from their layouts and the other cells as schematics; "extracted cell" means the drawn
-cell alone. The datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the
-same run.
+PASS. Source "extracted core" means the whole amplifier with A1, A2, A3, both trim DACs and their reference
+extracted from their layouts and the other cells as schematics; "extracted cell" means the drawn cell
+alone. The datasheet, doc/datasheet.md, gives the least, typical and greatest figure of the same run. The
+later clean-clone run of commit cbee308, whose cell netlists differ from 9f4fa59's only in comments,
+printed the same worst figure for every row it finished, with model_params_newton and model_newton at 0 and
+all seven planted faults caught. It ended SIGNOFF FAIL on time-outs alone: func at slow_cold and the wake
+command at tt ran past the sign-off command's 30 minutes, so function, gain_change_taps, func_newton, wake
+and wake_newton have no figure from it, and the table keeps those of 9f4fa59.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -246,17 +250,20 @@ reference and was not repeated.
 | `make characteristics RUN=...` | outside CI: the datasheet's characteristics table from the last sign-off runs |
 
 CI is `.ci/run`, which installs what it uses and calls `make test`. Its clean-clone run of commit 9f4fa59,
-with an empty HOME and 8 cores, took 81.1 minutes: 65.5 for the whole-amplifier configuration's rows,
-12.3 for its planted faults and 3.3 for the rest. Two other runs of the project shared the machine for
-some 20 of those minutes (a model run of 10 minutes on 3 cores and the crossings on 5), so the figure is
-high by an unknown share. Before both trim DACs and their reference were extracted, the same CI took
-31.0 to 39.4 minutes in three runs (060ce83, 59d21da, 800ea61; doc/failures.md, item 42). The
-specification's aim is 30, and ci_time stays in signoff/pending. The extracted DACs add their unit and
-cascode fingers and their wiring to every simulation of the whole macro, and its transients grew most:
-func, pd_overlap, wake and kick took 17 to 29 minutes each in that run (transients of 1.7 and 2 ms with
-kakia_ctrl in Icarus, two 1.5 ms wake-ups after ten offset readings, and 13 wake-ups, at three corners).
-The planted faults run in parallel after the rows; the resistor fault's 30 dac_tc runs on one core each
-set their time.
+with an empty HOME and 8 cores, took 81.1 minutes: 65.5 for the whole-amplifier configuration's rows, 12.3
+for its planted faults and 3.3 for the rest. Two other runs of the project shared the machine for some 20
+of those minutes (a model run of 10 minutes on 3 cores and the crossings on 5), so the figure is high by an
+unknown share. Before both trim DACs and their reference were extracted, the same CI took 31.0 to 39.4
+minutes in three runs (060ce83, 59d21da, 800ea61; doc/failures.md, item 42). The specification's aim is 30,
+and ci_time stays in signoff/pending. The extracted DACs add their unit and cascode fingers and their
+wiring to every simulation of the whole macro, and its transients grew most: func, pd_overlap, wake and
+kick took 17 to 29 minutes each in that run (transients of 1.7 and 2 ms with kakia_ctrl in Icarus, two
+1.5 ms wake-ups after ten offset readings, and 13 wake-ups, at three corners). The planted faults run in
+parallel after the rows; the resistor fault's 30 dac_tc runs on one core each set their time. The
+clean-clone run of commit cbee308, with an empty HOME, 8 cores and no other run on the machine, took 147.3
+minutes (133.3 for the rows, 10.9 for the faults) and failed: func took 27 minutes at tt and at fast_hot
+and ran past the sign-off command's 30-minute time-out at slow_cold, and the wake command ran past it at
+tt after codes 0/0.
 
 Every operating point of the benches is reached by Newton from the starting point of
 benches/nodeset.inc and benches/levels.inc. Each bench prints how many of its points needed gmin
